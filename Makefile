@@ -1,0 +1,40 @@
+# Lecquen: the team's targets. Each simulation goes through `signoff sim` (the project's sign-off
+# tool), which loads the kit's models for the chosen corner; only `signoff run` signs off.
+#
+#   make bench CORNER=ss TEMP=0   the whole channel against the diode model, through full cycles
+#   make sweep HOLDOFF=3          one hold-off setting (code 0..3 = 20/30/40/50 ns)
+#   make test                     measurement tests (pytest), then the whole sign-off run
+#   make layout | model | dutycycle   not built yet: listed in signoff/pending
+
+CONFIG  := signoff/lecquen.toml
+CORNER  ?= tt
+HOLDOFF ?= 0
+PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
+
+# The specification's corners: tt, ss (ss_cold) and ff (ff_hot).
+corner_name = $(if $(filter ss ss_cold,$(1)),ss_cold,$(if $(filter ff ff_hot,$(1)),ff_hot,$(if $(filter tt,$(1)),tt,$(error CORNER must be tt, ss or ff, not $(1)))))
+at_temp     = $(if $(TEMP),--at temp=$(TEMP),)
+
+.PHONY: bench sweep test unit signoff layout model dutycycle clean
+
+bench:
+	signoff sim $(CONFIG) quench retrigger idle --corner $(call corner_name,$(CORNER)) $(at_temp) -j $(JOBS) --out build/bench
+
+sweep:
+	@case "$(HOLDOFF)" in 0|1|2|3) ;; *) echo "HOLDOFF must be 0, 1, 2 or 3"; exit 2;; esac
+	signoff sim $(CONFIG) holdoff --corner $(call corner_name,$(CORNER)) --at sel=$(HOLDOFF) $(at_temp) -j $(JOBS) --out build/sweep
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+layout model dutycycle:
+	@echo "make $@: not built yet; see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+Lecquen held: an avalanche held on through the reset (DR3): RST must pulse, never stick
+* The diode's latch is stuck once fired (stuck=1): every time the reset pulls the anode below V_EX
+* the avalanche flows again and, through the diode's 1 kohm, holds the anode above trip+, so Q
+* stays 1. RST must then end after its bounded width and a new hold-off must start: periodic RST
+* pulses. Released from power-down at 20 ns; the photon at 300 ns; hold-off code 0.
+.include $ROOT/benches/spad.spice
+.include $ROOT/cells/lq_channel.spice
+.include $ROOT/cells/lq_frontend.spice
+.param tph1=300n
+VDD vdd 0 {vdd}
+VDDH vddh 0 {vddh}
+IIB 0 ibias 10u
+VPD pd 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VS0 sel0 0 0
+VS1 sel1 0 0
+XFE anode ibias pd pd sel0 sel1 qout vdd vddh 0 lq_frontend
+CQOUT qout 0 50f
+XD anode ph passive 0 lq_spad vex={vddh-0.05} stuck=1
+VPASS passive 0 0
+VPH ph 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option interp
+tran 20p 420n 0 50p
+wrdata held.txt v(anode) v(xd.lat) v(xfe.xch.q) v(xfe.xch.rst) v(qout)
+.endc
+.end

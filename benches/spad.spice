@@ -1,0 +1,32 @@
+* Lecquen: the diode bench model (a SPAD as the benches see it; not a product cell).
+*
+* As the specification and architecture.md ("The diode bench model") give it:
+* - 2 pF from ANODE to VSS (the diode's junction at the anode);
+* - a passive path of 100 kohm from ANODE to the pin PASSIVE, which the deck ties to VSS through a
+*   0 V source: that source's current is the passive path's, subtracted from power-down current;
+* - an avalanche current (V_EX - V_ANODE) / 1 kohm into ANODE while a latch is set, with
+*   V_EX = VDDH - 50 mV (DR1: at V_EX equal to the rail the pull-up's drop would keep the excess a
+*   few mV above zero for ever and the avalanche would never stop);
+* - a photon (PHOTON above 0.5 V) sets the latch only while the excess bias V_EX - V_ANODE is above
+*   zero; the latch clears once the excess bias falls below zero.
+* The latch is its own node LAT (0 clear, 1 set), probed as v(x<instance>.lat). STUCK = 1 keeps the
+* latch set once fired (an avalanche held on, for the bench of DR3); it is a switch of the bench's
+* diode, never of the product.
+*
+* Ports: ANODE PHOTON PASSIVE VSS; parameters: vex (V_EX, volts), stuck (0 or 1).
+.subckt lq_spad ANODE PHOTON PASSIVE VSS vex=3.25 stuck=0
+CJ ANODE VSS 2p
+RPASS ANODE PASSIVE 100k
+* Excess bias, as a node so the benches can save it.
+BEX EX VSS V = {vex} - v(ANODE, VSS)
+* Smooth steps (5 mV and 50 mV wide) keep the timestep control calm at the latch's edges.
+* set:   photon present and excess bias above zero, drives LAT towards 1 with a 0.1 ns time constant
+* clear: excess bias below zero, drives LAT towards 0 with a 0.1 ns time constant (not when stuck)
+BLAT VSS LAT I = 1e-2 * ( 0.5*(1+tanh((v(PHOTON,VSS)-0.5)/0.05)) * 0.5*(1+tanh(v(EX,VSS)/0.005)) * (1 - v(LAT,VSS))
++                 - (1-{stuck}) * 0.5*(1+tanh(-v(EX,VSS)/0.005)) * v(LAT,VSS) )
+CLAT LAT VSS 1p
+* A DC path for the latch node only (time constant 1 s, far longer than any bench).
+RLAT LAT VSS 1e12
+* Avalanche: (V_EX - V_ANODE) / 1 kohm while the latch is set; never reversed.
+BAV VSS ANODE I = v(LAT,VSS) * max(v(EX,VSS), 0) / 1k
+.ends lq_spad

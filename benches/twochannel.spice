@@ -1,0 +1,36 @@
+Lecquen two channels on one bias (DR7, issue 4 case 3): the awake channel works while the other sleeps
+* lq_bias shared by two lq_channels. Channel 1 stays in power-down; channel 2 is released at 20 ns
+* and gets one photon at 300 ns. The bias's PDALL is the AND of the two channels' PDs, as a chip
+* with two channels drives it, so VREF stays while channel 2 is awake. The post script counts
+* channel 2's spurious quenches in the 1 us after its reset and prints VREF.
+.include $ROOT/benches/spad.spice
+.include $ROOT/cells/lq_channel.spice
+.param tph1=300n
+VDD vdd 0 {vdd}
+VDDH vddh 0 {vddh}
+IIB 0 ibias 10u
+VPD1 pd1 0 {vdd}
+VPD2 pd2 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+BPDALL pdall 0 V = v(pd1) * v(pd2) / {vdd}
+VS0 sel0 0 0
+VS1 sel1 0 0
+XBIAS ibias pdall vbn vref vdd 0 lq_bias
+XCH1 anode1 vbn vref pd1 sel0 sel1 qout1 vdd vddh 0 lq_channel
+XCH2 anode2 vbn vref pd2 sel0 sel1 qout2 vdd vddh 0 lq_channel
+CQ1 qout1 0 50f
+CQ2 qout2 0 50f
+XD1 anode1 ph0 pass1 0 lq_spad vex={vddh-0.05}
+XD2 anode2 ph pass2 0 lq_spad vex={vddh-0.05}
+VPASS1 pass1 0 0
+VPASS2 pass2 0 0
+VPH0 ph0 0 0
+VPH ph 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option interp
+tran 20p 1420n 0 100p
+wrdata twochannel.txt v(anode2) v(xd2.lat) v(xch2.q) v(xch2.rst) v(xch2.qen) v(vref) v(qout1) v(anode1)
+.endc
+.end

@@ -1,0 +1,40 @@
+Lecquen wake: power-down release to the first valid quench
+* Power-down until 20 ns, hold-off code 3 (50 ns). Pass 1: photons every 25 ns from 45 ns on;
+* the first valid quench (a QOUT pulse whose onset-to-90 % is at most 4 ns, followed by a re-arm)
+* gives the figure (DR5). Pass 2 (DR6, issue 4 case 2): no train, one photon 10 ns after the wake
+* reset of pass 1 ends: prints its release-to-quench and the hold-off of that first quench, which
+* must be the full code-3 hold-off (the RC may not have run during the wake).
+.include $ROOT/benches/spad.spice
+.include $ROOT/cells/lq_channel.spice
+.include $ROOT/cells/lq_frontend.spice
+.param train=1 tph2=1
+VDD vdd 0 {vdd}
+VDDH vddh 0 {vddh}
+IIB 0 ibias 10u
+VPD pd 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VS0 sel0 0 {vdd}
+VS1 sel1 0 {vdd}
+XFE anode ibias pd pd sel0 sel1 qout vdd vddh 0 lq_frontend
+CQOUT qout 0 50f
+XD anode ph passive 0 lq_spad vex={vddh-0.05}
+VPASS passive 0 0
+VPHT pht 0 PULSE(0 1 45n 50p 50p 300p 25n)
+VPHS phs 0 PWL(0 0 {tph2} 0 {tph2+50p} 1 {tph2+350p} 1 {tph2+400p} 0)
+BPH ph 0 V = {train} * v(pht) + v(phs)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option interp
+tran 20p 600n 0 50p
+wrdata pass1.txt v(pd) v(anode) v(xd.lat) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst)
+let half = v(vddh)[0] / 2
+meas tran twr when v(xfe.xch.rstg)=$&half fall=1 from=21n
+let tp2 = twr + 10n
+alterparam train = 0
+alterparam tph2 = $&tp2
+reset
+tran 20p 600n 0 50p
+wrdata pass2.txt v(pd) v(anode) v(xd.lat) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst)
+.endc
+.end

@@ -1,0 +1,54 @@
+"""Post script of the wake bench: release to the first valid quench (DR5, DR6, issue 4 case 2)."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure import post, timing  # noqa: E402
+from measure.wave import read_wrdata, need, MeasureError  # noqa: E402
+
+LIMIT_QUENCH = 4e-9     # a valid quench: onset to 90 % of VDDH within this
+ARMED_V = 0.1           # re-armed: the anode back below this after the quench
+
+
+def first_valid_quench(t, pd, anode, lat, qout, vdd, vddh):
+    release = timing.first_crossing(t, pd, 0.5 * vdd, "fall", what="PD")
+    for onset in timing.crossings(t, lat, 0.5, "rise", release):
+        q90s = timing.crossings(t, anode, 0.9 * vddh, "rise", onset)
+        if not q90s or q90s[0] - onset > LIMIT_QUENCH:
+            continue
+        q90 = q90s[0]
+        if not timing.crossings(t, qout, 0.5 * vdd, "rise", onset, q90 + 5e-9):
+            continue
+        if not timing.crossings(t, anode, ARMED_V, "fall", q90):
+            continue
+        return release, onset, q90
+    raise MeasureError("no valid quench (QOUT pulse, onset to 90 % within 4 ns, then re-arm)")
+
+
+def measure():
+    d = post.run_dir()
+    vddh = post.param("vddh")
+    vdd = post.param("vdd")
+    names = ("v(pd)", "v(anode)", "v(xd.lat)", "v(qout)")
+    w1 = read_wrdata(os.path.join(d, "pass1.txt"))
+    t1 = w1["time"]
+    pd, anode, lat, qout = need(w1, *names)
+    rel, _, q90 = first_valid_quench(t1, pd, anode, lat, qout, vdd, vddh)
+    # QOUT must stay low from the release until the first real quench (no pulse from the wake).
+    early = timing.count_edges(t1, qout, 0.5 * vdd, "rise", rel, q90 - 5e-9)
+
+    w2 = read_wrdata(os.path.join(d, "pass2.txt"))
+    t2 = w2["time"]
+    pd2, anode2, lat2, qout2 = need(w2, *names)
+    rel2, onset2, q902 = first_valid_quench(t2, pd2, anode2, lat2, qout2, vdd, vddh)
+    _, h = timing.holdoff(t2, anode2, vddh, after=onset2)
+    post.emit("qout_pulses_before_first_quench", early)
+    post.emit("dr6_release_to_quench_ns", (q902 - rel2) * 1e9)
+    post.emit("first_holdoff_ns", h * 1e9)
+    post.emit("first_holdoff_error_pct", abs(h - 50e-9) / 50e-9 * 100)
+    post.emit("release_to_quench_ns", (q90 - rel) * 1e9)
+
+
+post.main(measure)

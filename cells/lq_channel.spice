@@ -1,0 +1,18 @@
+* lq_channel: one Lecquen channel, the leaf blocks wired together (a wrapper the decks .include;
+* not a sign-off cell). The bias (VBN, VREF) comes from lq_bias, which a second channel shares.
+*
+* Ports: ANODE (SPAD anode), VBN and VREF (shared bias), PD (1 = power-down of this channel),
+*        SEL0 SEL1 (hold-off code), QOUT (one pulse per quench), VDD VDDH VSS.
+.subckt lq_channel ANODE VBN VREF PD SEL0 SEL1 QOUT VDD VDDH VSS
+* Hand estimate of the anode's wiring (the short wide net to the pad and the driver's and reset's
+* drains run beside it): 0.2 pF, as budgeted in architecture.md; dropped once the channel is drawn
+* and extracted.
+CWIRE ANODE VSS 0.2p
+XCMP ANODE VREF VBN PD Q VDD VSS lq_comparator
+XHLD Q SEL0 SEL1 PD WAKE RST VDD VSS lq_holdoff
+XCTL Q RST PD PUOFF QEN QENB RSTR RSTRB QOUT WAKE VDD VSS lq_control
+XLSQ QEN QENB QEN_H QEN_HB VDDH VSS lq_level_shifter
+XLSR RSTR RSTRB RST_H RST_HB VDDH VSS lq_level_shifter
+XDRV QEN_H RST_H ANODE RSTG PUOFF VDDH VDD VSS lq_driver
+XRES RSTG ANODE VSS lq_reset
+.ends lq_channel

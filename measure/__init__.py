@@ -1,0 +1,1 @@
+"""Lecquen's measurements: delay, hold-off and retriggers read from the benches' waveforms."""

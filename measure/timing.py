@@ -1,0 +1,168 @@
+"""Times read off waveforms: crossings, edges, delays, hold-off, overlaps, averages.
+
+Every function takes plain arrays (time in seconds, values in volts or amperes) and returns
+seconds (or counts); none of them returns a default when a waveform cannot be measured: it raises
+MeasureError, so that a bench whose waveform lacks the event fails instead of printing a number.
+"""
+
+import numpy as np
+
+from measure.wave import MeasureError
+
+
+def _check(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise MeasureError("time and value arrays differ in shape")
+    if t.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not monotonic")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("the waveform holds NaN or infinite values")
+    return t, y
+
+
+def crossings(t, y, level, edge="rise", after=None, before=None):
+    """Times at which y crosses level (linear interpolation), in order.
+
+    edge: 'rise' (from below to at-or-above), 'fall', or 'both'. A waveform that touches the
+    level and turns back is not counted twice: a crossing needs a strict change of side, with
+    points that sit exactly on the level counted on the upper side.
+    """
+    t, y = _check(t, y)
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge must be rise, fall or both, not {edge!r}")
+    above = y >= level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        rising = above[i + 1]
+        if (edge == "rise" and not rising) or (edge == "fall" and rising):
+            continue
+        y0, y1 = y[i], y[i + 1]
+        frac = (level - y0) / (y1 - y0) if y1 != y0 else 0.0
+        tc = t[i] + frac * (t[i + 1] - t[i])
+        if after is not None and tc < after:
+            continue
+        if before is not None and tc > before:
+            continue
+        out.append(tc)
+    return out
+
+
+def first_crossing(t, y, level, edge="rise", after=None, before=None, what="signal"):
+    """The first crossing, or MeasureError naming what did not happen."""
+    c = crossings(t, y, level, edge, after, before)
+    if not c:
+        span = f" after {after:.4g} s" if after is not None else ""
+        span += f" before {before:.4g} s" if before is not None else ""
+        raise MeasureError(f"{what} never crosses {level:.4g} ({edge}){span}")
+    return c[0]
+
+
+def count_edges(t, y, level, edge="rise", after=None, before=None):
+    """How many crossings of level in the given direction lie in [after, before]."""
+    return len(crossings(t, y, level, edge, after, before))
+
+
+def onset_to_quench(t, latch, anode, rail, after=None, before=None):
+    """From avalanche onset (the latch rising through 0.5) to the anode at 90 % of the rail.
+
+    Returns (onset time, delay) in seconds. rail is the quench rail (VDDH).
+    """
+    onset = first_crossing(t, latch, 0.5, "rise", after, before, what="avalanche latch")
+    q90 = first_crossing(t, anode, 0.9 * rail, "rise", onset, before, what="anode (90 % of rail)")
+    return onset, q90 - onset
+
+
+def holdoff(t, anode, rail, after=None, before=None):
+    """Hold-off at the anode: from its rising 50 %-of-rail crossing to the next falling one.
+
+    Returns (rise time, hold-off) in seconds.
+    """
+    half = 0.5 * rail
+    up = first_crossing(t, anode, half, "rise", after, before, what="anode (50 % rising)")
+    down = first_crossing(t, anode, half, "fall", up, before, what="anode (50 % falling)")
+    return up, down - up
+
+
+def pulses(t, y, level, after=None, before=None):
+    """(start, width) of each complete high pulse of y about level within the window.
+
+    A pulse already high at the window's start, or still high at its end, is not complete and is
+    not returned; high_at_end() tells the latter.
+    """
+    ups = crossings(t, y, level, "rise", after, before)
+    downs = crossings(t, y, level, "fall", after, before)
+    out = []
+    for u in ups:
+        later = [d for d in downs if d > u]
+        if later:
+            out.append((u, later[0] - u))
+    return out
+
+
+def high_at_end(t, y, level):
+    t, y = _check(t, y)
+    return bool(y[-1] >= level)
+
+
+def overlap(t, a, a_level, b, b_level, a_high=True, b_high=True, after=None, before=None):
+    """Total time during which a is on its 'on' side of a_level and b of b_level.
+
+    a_high=False means a is 'on' when below a_level (e.g. a pfet gate). The time is summed over
+    the sample intervals, each split where either signal crosses its level (linear).
+    """
+    t, a = _check(t, a)
+    _, b = _check(t, b)
+    # Refine with the crossing instants so that the sum is exact for piecewise-linear signals.
+    extra = crossings(t, a, a_level, "both") + crossings(t, b, b_level, "both")
+    tt = np.union1d(t, np.asarray(extra, dtype=float))
+    aa = np.interp(tt, t, a)
+    bb = np.interp(tt, t, b)
+    mid_t = 0.5 * (tt[1:] + tt[:-1])
+    am = 0.5 * (aa[1:] + aa[:-1])
+    bm = 0.5 * (bb[1:] + bb[:-1])
+    on_a = am >= a_level if a_high else am < a_level
+    on_b = bm >= b_level if b_high else bm < b_level
+    dt = np.diff(tt)
+    keep = on_a & on_b
+    if after is not None:
+        keep &= mid_t >= after
+    if before is not None:
+        keep &= mid_t <= before
+    return float(np.sum(dt[keep]))
+
+
+def average(t, y, t0, t1):
+    """Time average of y over [t0, t1] (trapezoid rule on the samples, interpolated ends)."""
+    t, y = _check(t, y)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"averaging window {t0:.4g}..{t1:.4g} s lies outside "
+                           f"the waveform {t[0]:.4g}..{t[-1]:.4g} s")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.trapezoid(yy, tt) / (t1 - t0))
+
+
+def value_at(t, y, when):
+    t, y = _check(t, y)
+    if not (t[0] <= when <= t[-1]):
+        raise MeasureError(f"time {when:.4g} s lies outside the waveform")
+    return float(np.interp(when, t, y))
+
+
+def peak(t, y, after=None, before=None):
+    """Largest value of y in the window (samples only)."""
+    t, y = _check(t, y)
+    keep = np.ones_like(t, dtype=bool)
+    if after is not None:
+        keep &= t >= after
+    if before is not None:
+        keep &= t <= before
+    if not np.any(keep):
+        raise MeasureError("no samples in the window")
+    return float(np.max(y[keep]))

@@ -1,0 +1,172 @@
+"""Tests of measure/ on waveforms built with known answers."""
+
+import numpy as np
+import pytest
+
+from measure import timing
+from measure.wave import MeasureError, read_wrdata, read_raw, need
+
+
+def ramp(t0=0.0, t1=10e-9, n=1001, v0=0.0, v1=1.0):
+    t = np.linspace(t0, t1, n)
+    return t, v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+
+
+def test_ramp_crossing_exact():
+    t, y = ramp()
+    assert timing.first_crossing(t, y, 0.25) == pytest.approx(2.5e-9, rel=1e-9)
+    assert timing.crossings(t, y, 0.25, "fall") == []
+
+
+def test_crossing_between_samples_is_interpolated():
+    t = np.array([0.0, 1.0, 2.0])
+    y = np.array([0.0, 0.0, 4.0])
+    assert timing.first_crossing(t, y, 1.0) == pytest.approx(1.25)
+
+
+def test_never_crossing_raises():
+    t, y = ramp(v1=0.4)
+    with pytest.raises(MeasureError, match="never crosses"):
+        timing.first_crossing(t, y, 0.5, what="ramp")
+
+
+def test_exponential_rc_crossing():
+    tau = 5e-9
+    t = np.linspace(0, 50e-9, 20001)
+    y = 1.8 * (1 - np.exp(-t / tau))
+    assert timing.first_crossing(t, y, 0.9) == pytest.approx(tau * np.log(2), rel=1e-4)
+
+
+def test_pulse_train_edges_and_widths():
+    t = np.linspace(0, 100e-9, 100001)
+    y = ((t % 20e-9) < 5e-9).astype(float) * 1.8
+    y[0] = 0.0  # start low so the first pulse is a full one
+    # pulses start at 0, 20, 40, 60 and 80 ns
+    assert timing.count_edges(t, y, 0.9, "rise") == 5
+    ps = timing.pulses(t, y, 0.9)
+    assert len(ps) == 5
+    for start, width in ps[1:]:
+        assert width == pytest.approx(5e-9, abs=2e-12)
+
+
+def test_window_limits_count():
+    t = np.linspace(0, 100e-9, 100001)
+    y = ((t % 20e-9) < 5e-9).astype(float)
+    assert timing.count_edges(t, y, 0.5, "rise", after=30e-9, before=70e-9) == 2
+
+
+def test_retrigger_train_counted_once_each():
+    # A quench at 10 ns, then a retrigger train of three after the reset: three rising edges after 40 ns.
+    t = np.linspace(0, 200e-9, 200001)
+    y = np.zeros_like(t)
+    for s in (10e-9, 60e-9, 100e-9, 140e-9):
+        y[(t >= s) & (t < s + 20e-9)] = 1.8
+    assert timing.count_edges(t, y, 0.9, "rise", after=40e-9) == 3
+
+
+def test_touching_level_is_not_a_crossing_pair():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([0.0, 0.5, 0.4, 0.0])
+    # touches 0.5 once and goes back: one rise, one fall
+    assert len(timing.crossings(t, y, 0.5, "rise")) == 1
+    assert len(timing.crossings(t, y, 0.5, "fall")) == 1
+
+
+def test_onset_to_quench_known_delay():
+    t = np.linspace(0, 20e-9, 20001)
+    latch = np.where(t >= 5e-9, 1.0, 0.0)
+    # anode: rises linearly from 7 ns to 8 ns up to 3.3 V
+    anode = np.clip((t - 7e-9) / 1e-9, 0, 1) * 3.3
+    onset, d = timing.onset_to_quench(t, latch, anode, 3.3)
+    assert onset == pytest.approx(5e-9, abs=2e-12)
+    assert d == pytest.approx(2.9e-9, abs=3e-12)
+
+
+def test_onset_without_quench_raises():
+    t = np.linspace(0, 20e-9, 2001)
+    latch = np.where(t >= 5e-9, 1.0, 0.0)
+    anode = np.full_like(t, 0.7)  # held by the reset against the avalanche: never reaches 90 %
+    with pytest.raises(MeasureError, match="90 %"):
+        timing.onset_to_quench(t, latch, anode, 3.3)
+
+
+def test_holdoff_known_width():
+    t = np.linspace(0, 100e-9, 100001)
+    anode = np.where((t >= 10e-9) & (t < 40e-9), 3.3, 0.0)
+    up, h = timing.holdoff(t, anode, 3.3)
+    assert up == pytest.approx(10e-9, abs=2e-12)
+    assert h == pytest.approx(30e-9, abs=3e-12)
+
+
+def test_holdoff_never_falling_raises():
+    t = np.linspace(0, 100e-9, 1001)
+    anode = np.where(t >= 10e-9, 3.3, 0.0)
+    with pytest.raises(MeasureError, match="falling"):
+        timing.holdoff(t, anode, 3.3)
+
+
+def test_overlap_of_two_pulses():
+    t = np.linspace(0, 10e-9, 10001)
+    pu_gate = np.where(t < 4e-9, 0.0, 3.3)    # pull-up on (gate low) until 4 ns
+    rstg = np.where(t >= 3.5e-9, 3.3, 0.0)    # reset gate up from 3.5 ns
+    ov = timing.overlap(t, pu_gate, 1.65, rstg, 1.65, a_high=False)
+    assert ov == pytest.approx(0.5e-9, abs=3e-12)
+    assert timing.overlap(t, pu_gate, 1.65, rstg, 1.65, a_high=False, after=5e-9) == 0.0
+
+
+def test_average_of_ramp():
+    t, y = ramp(v1=2.0)
+    assert timing.average(t, y, 0.0, 10e-9) == pytest.approx(1.0)
+    assert timing.average(t, y, 2e-9, 4e-9) == pytest.approx(0.6)
+    with pytest.raises(MeasureError, match="outside"):
+        timing.average(t, y, 0.0, 20e-9)
+
+
+def test_nan_waveform_raises():
+    t, y = ramp()
+    y[3] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        timing.first_crossing(t, y, 0.5)
+
+
+def test_read_wrdata(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" time v(a) v(b)\n 0 0 1\n 1e-9 0.5 1\n 2e-9 1 0\n")
+    w = read_wrdata(p)
+    a, b = need(w, "v(a)", "v(b)")
+    assert list(a) == [0, 0.5, 1]
+    with pytest.raises(MeasureError, match="lacks"):
+        need(w, "v(c)")
+
+
+def test_read_wrdata_ragged_raises(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" time v(a)\n 0 0\n 1e-9\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(p)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_wrdata(tmp_path / "nothing.txt")
+
+
+def test_read_raw_binary(tmp_path):
+    names = ["time", "v(a)", "v(b)"]
+    data = np.array([[0.0, 0.0, 1.0], [1e-9, 0.5, 1.0], [2e-9, 1.0, 0.0]])
+    head = ("Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: {len(names)}\nNo. Points: {len(data)}\nVariables:\n"
+            + "".join(f"\t{i}\t{n}\tvoltage\n" for i, n in enumerate(names)) + "Binary:\n")
+    p = tmp_path / "r.raw"
+    p.write_bytes(head.encode() + data.astype("<f8").tobytes())
+    w = read_raw(p)
+    assert list(w["v(a)"]) == [0.0, 0.5, 1.0]
+
+
+def test_read_raw_truncated_raises(tmp_path):
+    head = ("Title: t\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n"
+            "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n")
+    p = tmp_path / "r.raw"
+    p.write_bytes(head.encode() + np.zeros(3, dtype="<f8").tobytes())
+    with pytest.raises(MeasureError, match="truncated"):
+        read_raw(p)
