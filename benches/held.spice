@@ -22,7 +22,6 @@ VPH ph 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option interp
 tran 20p 420n 0 50p
 wrdata held.txt v(anode) v(xd.lat) v(xfe.xch.q) v(xfe.xch.rst) v(qout)
 .endc

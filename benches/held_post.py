@@ -18,15 +18,16 @@ def measure():
     t = w["time"]
     rst, qout = need(w, "v(xfe.xch.rst)", "v(qout)")
     ps = timing.pulses(t, rst, 0.5 * vdd, after=TPH1)
-    if len(ps) < 2:
-        if timing.high_at_end(t, rst, 0.5 * vdd):
-            post.emit("rst_pulses", len(ps))
-            post.emit("rst_stuck", 1)
-            return
+    # A pulse still high when the run ends counts by how long it has been high so far.
+    open_for = 0.0
+    if timing.high_at_end(t, rst, 0.5 * vdd):
+        rises = timing.crossings(t, rst, 0.5 * vdd, "rise", TPH1)
+        open_for = t[-1] - (rises[-1] if rises else TPH1)
+    if len(ps) < 2 and open_for <= STUCK:
         raise MeasureError(f"only {len(ps)} RST pulse(s) after the photon: the held case "
                            "did not repeat (is the avalanche held on?)")
-    widths = [wd for _, wd in ps]
-    stuck = any(wd > STUCK for wd in widths) or timing.high_at_end(t, rst, 0.5 * vdd)
+    widths = [wd for _, wd in ps] or [open_for]
+    stuck = any(wd > STUCK for wd in widths) or open_for > STUCK
     post.emit("rst_pulses", len(ps))
     post.emit("rst_width_min_ns", min(widths) * 1e9)
     post.emit("rst_width_max_ns", max(widths) * 1e9)

@@ -21,8 +21,7 @@ VPH ph 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option interp
 tran 20p 390n 0 50p
-wrdata holdoff.txt v(anode) v(xd.lat) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.xhld.rc) v(xfe.xch.xhld.rec) v(sel0) v(sel1)
+wrdata holdoff.txt v(anode) v(xd.lat) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.xhld.rcn) v(xfe.xch.xhld.tripb) v(sel0) v(sel1)
 .endc
 .end

@@ -19,8 +19,8 @@ def measure():
     nominal = (20 + 10 * sel) * 1e-9
     w = read_wrdata(os.path.join(d, "holdoff.txt"))
     t = w["time"]
-    anode, q, rc, rec = need(w, "v(anode)", "v(xfe.xch.q)", "v(xfe.xch.xhld.rc)",
-                             "v(xfe.xch.xhld.rec)")
+    anode, q, rc, rec = need(w, "v(anode)", "v(xfe.xch.q)", "v(xfe.xch.xhld.rcn)",
+                             "v(xfe.xch.xhld.tripb)")
     up, h = timing.holdoff(t, anode, vddh, after=TPH1 - 1e-9)
     # RC part: the RC node leaves its idle level (5 % of VDD) to the recovery inverter's output
     # switching through VDD/2.

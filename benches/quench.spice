@@ -24,7 +24,6 @@ VPH ph 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option interp
 tran 20p 470n 0 50p
 wrdata pass1.txt v(anode) v(xd.lat) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.rstg)
 let half = v(vddh)[0] / 2

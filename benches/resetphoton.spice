@@ -24,7 +24,6 @@ BPH ph 0 V = v(ph1) + v(pht)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option interp
 tran 20p 420n 0 50p
 wrdata resetphoton.txt v(anode) v(xd.lat) v(xfe.xch.rst) v(qout)
 .endc

@@ -22,7 +22,6 @@ VPH ph 0 PULSE(0 1 300n 50p 50p 300p 7n 12)
 .control
 set num_threads=1
 set filetype=binary
-option interp
 tran 50p 480n 0 50p
 write stress.raw
 .endc

@@ -25,7 +25,6 @@ BPH ph 0 V = {train} * v(pht) + v(phs)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option interp
 tran 20p 600n 0 50p
 wrdata pass1.txt v(pd) v(anode) v(xd.lat) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst)
 let half = v(vddh)[0] / 2

@@ -36,15 +36,18 @@ def measure():
     t1 = w1["time"]
     pd, anode, lat, qout = need(w1, *names)
     rel, _, q90 = first_valid_quench(t1, pd, anode, lat, qout, vdd, vddh)
-    # QOUT must stay low from the release until the first real quench (no pulse from the wake).
-    early = timing.count_edges(t1, qout, 0.5 * vdd, "rise", rel, q90 - 5e-9)
+    # Invariant 4: no QOUT pulse from the release until the wake reset has ended (the reset
+    # device let go: RSTG falling). A photon that fires after that is a real quench.
+    rstg = need(w1, "v(xfe.xch.rstg)")[0]
+    wake_end = timing.first_crossing(t1, rstg, 0.5 * vddh, "fall", rel, what="RSTG (wake reset)")
+    early = timing.count_edges(t1, qout, 0.5 * vdd, "rise", rel, wake_end)
 
     w2 = read_wrdata(os.path.join(d, "pass2.txt"))
     t2 = w2["time"]
     pd2, anode2, lat2, qout2 = need(w2, *names)
     rel2, onset2, q902 = first_valid_quench(t2, pd2, anode2, lat2, qout2, vdd, vddh)
     _, h = timing.holdoff(t2, anode2, vddh, after=onset2)
-    post.emit("qout_pulses_before_first_quench", early)
+    post.emit("qout_pulses_during_wake", early)
     post.emit("dr6_release_to_quench_ns", (q902 - rel2) * 1e9)
     post.emit("first_holdoff_ns", h * 1e9)
     post.emit("first_holdoff_error_pct", abs(h - 50e-9) / 50e-9 * 100)

@@ -11,8 +11,12 @@ CWIRE ANODE VSS 0.2p
 XCMP ANODE VREF VBN PD Q VDD VSS lq_comparator
 XHLD Q SEL0 SEL1 PD WAKE RST VDD VSS lq_holdoff
 XCTL Q RST PD PUOFF QEN QENB RSTR RSTRB QOUT WAKE VDD VSS lq_control
-XLSQ QEN QENB QEN_H QEN_HB VDDH VSS lq_level_shifter
-XLSR RSTR RSTRB RST_H RST_HB VDDH VSS lq_level_shifter
-XDRV QEN_H RST_H ANODE RSTG PUOFF VDDH VDD VSS lq_driver
+* Both shifters are read at OUTB, whose falling edge is the fast one and which is 0 in the
+* shifter's power-up state (VDD absent: OUT = 1, OUTB = 0). The reset shifter takes its inputs
+* swapped, so that its OUTB (= RST_H) is RSTR at VDDH level and comes up 0: reset off (DR12).
+* QEN_H and RSTB_H are not used.
+XLSQ QEN QENB QEN_H QENB_H VDDH VSS lq_level_shifter
+XLSR RSTRB RSTR RSTB_H RST_H VDDH VSS lq_level_shifter
+XDRV QENB_H RST_H ANODE RSTG PUOFF VDDH VDD VSS lq_driver
 XRES RSTG ANODE VSS lq_reset
 .ends lq_channel

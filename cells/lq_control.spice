@@ -1,0 +1,160 @@
+* lq_control: quench enable, reset request, wake sequencer and QOUT of the Lecquen channel
+* (static 1.8 V CMOS).
+*
+* Ports
+*   Q      in   comparator output, 1 = anode above trip+
+*   RST    in   reset request of the hold-off one-shot (lq_holdoff), active high
+*   PD     in   1 = power-down; dominates every output asynchronously
+*   PUOFF  in   driver's "pull-up sensed off" (lq_driver); not used by this cut (see below)
+*   QEN    out  1 = pull-up on. QEN = (Q and not RST and not WRST) or PD or WAKE_HOLD
+*   QENB   out  complement of QEN (one stage earlier: QENB leads QEN by about 60 ps at tt)
+*   RSTR   out  1 = reset requested. RSTR = (RST or WRST) and not PD
+*   RSTRB  out  complement of RSTR
+*   QOUT   out  Q and not RST and not PD and not blanked (blanked from PD until the wake
+*               reset ends)
+*   WAKE   out  1 from PD = 1 until the wake reset ends (to lq_holdoff: RC held, RST held 0)
+*   VDD, VSS    1.8 V supply, ground and substrate
+*
+* Wake sequence (DR6): PD falls -> bias-settle timer (res_high_po 400 kohm into a 0.6 pF MIM
+* cap, about 150 ns at tt) -> WAKE_HOLD ends and the wake reset WRST starts (QEN = 0,
+* RSTR = 1) -> WRST ends by the same rule as RST (Q has been 0 for about 1.6 ns, or WRST has
+* been high for about 7 ns) -> WDONE latch set: WAKE = 0, QOUT un-blanked. If Q is 1 then,
+* QEN = 1 and lq_holdoff runs an ordinary hold-off. WDONE is cleared only by PD.
+* PUOFF is left unconnected inside: timing the one-shots from Q falling (which can only
+* happen once the reset acts) already tracks the reset path, and a one-shot started by PUOFF
+* would hang if PUOFF never came. The port is kept so that the lead's wiring stays as agreed.
+*
+* Junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um on every device.
+* Leakage: pfet_01v8 at l = 0.15 leaks about 30 nA per um of w when off at ff, 70 C, 1.98 V
+* (about 1e-12 A at l = 0.25), so every pfet is 0.25 um long except the QEN inverter's,
+* which is on in power-down.
+
+.subckt lq_control Q RST PD PUOFF QEN QENB RSTR RSTRB QOUT WAKE VDD VSS
+
+* ---- PDB, RSTB (RSTB nfet 2 um: its falling edge starts QEN falling at the start of a reset)
+XMPBP PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPBN PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMRBP RSTB RST  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRBN RSTB RST  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- bias-settle timer: SDRV = not PD charges SN through 400 kohm into 0.6 pF (about
+* 150 ns to the first inverter's threshold at tt); PD discharges SN at once (restore).
+XMSDP SDRV PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSDN SDRV PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRS   SDRV SN   VSS sky130_fd_pr__res_high_po w=0.35 l=398
+XCS   SN   VSS  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XMSR  SN   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* three inverters square up the slow ramp: SETB = 1 until the timer has run out. The weak
+* pfet (0.42/1) snaps SN to VDD once the first inverter has tripped, so that inverter carries
+* no crowbar current while armed; the 1 um restore nfet overrides it when PD rises.
+XMS1P sb1  SN   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1N sb1  SN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMSFB SN   sb1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2P sb2  sb1  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2N sb2  sb1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMS3P SETB sb2  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3N SETB sb2  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- HOLDB = not (PD or not settled) = NOR(PD, SETB); HOLD = PD or WAKE_HOLD
+XMHAP1 ha1  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHAP2 HOLDB SETB ha1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHAN1 HOLDB PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMHAN2 HOLDB SETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMHIP HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHIN HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- wake reset WRST = settled and not WDONE and not PD = NOR(SETB, WDONE, PD)
+XMWRP1 wr1  SETB  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMWRP2 wr2  WDONE wr1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMWRP3 WRST PD    wr2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMWRN1 WRST SETB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMWRN2 WRST WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMWRN3 WRST PD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMWBP WRSTB WRST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWBN WRSTB WRST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- end of the wake reset, same rule and same RC sizes as lq_holdoff's one-shot:
+* QWD: Q has been 0 for about 1.6 ns while WRST is high (QWA = NOR(Q, WRSTB))
+XMQAP1 qw1  Q     VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQAP2 QWA  WRSTB qw1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQAN1 QWA  Q     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMQAN2 QWA  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMQBP QWAB QWA   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQBN QWAB QWA   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRQW  QWA  QWN   VSS sky130_fd_pr__res_high_po w=0.35 l=19
+XCQW  QWN  VSS   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XMQD  QWN  QWAB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQCP QWDB QWN   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQCN QWDB QWN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMQEP QWD  QWDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQEN QWD  QWDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* TWD: WRST has been high for about 7 ns (bounds the wake reset if Q stays 1)
+XMTAP TWA  WRSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTAN TWA  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRTW  TWA  TWN   VSS sky130_fd_pr__res_high_po w=0.35 l=49
+XCTW  TWN  VSS   sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15
+XMTD  TWN  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTCP TWDB TWN   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTCN TWDB TWN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMTEP TWD  TWDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTEN TWD  TWDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* SETW = WRST and (QWD or TWD) = NOR(WRSTB, ENDB), ENDB = NOR(QWD, TWD)
+XMEDP1 ed1  QWD  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEDP2 ENDB TWD  ed1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEDN1 ENDB QWD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMEDN2 ENDB TWD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMSWP1 sw1  WRSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSWP2 SETW ENDB sw1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSWN1 SETW WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMSWN2 SETW ENDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* WDONE latch, cleared by PD (dominant): WDONEN = NOR(SETW, WDONE); WDONE = NOR(WDONEN, PD)
+XMDAP1 da1  SETW  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDAP2 WDONEN WDONE da1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDAN1 WDONEN SETW  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMDAN2 WDONEN WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMDBP1 db1  PD    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDBP2 WDONE WDONEN db1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDBN1 WDONE PD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMDBN2 WDONE WDONEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* WAKE = not WDONE (drives lq_holdoff, about 10 fF)
+XMWKP WAKE WDONE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWKN WAKE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- quench enable, the 0.2 ns path: QENB = AOI31 = not ((Q and RSTB and WRSTB) or HOLD),
+* one stage from Q; QEN = not QENB. The 3-stack nfets are 4 um so QENB falls in ~50 ps into
+* a shifter gate (10-20 fF) plus the QEN inverter. Pull-up (QEN falling at the start of a
+* reset, on the reset's path): RSTB pfet 6 um (Q, WRSTB 3 um) over a 10 um HOLD pfet.
+XMQNN1 QENB Q     qe1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQNN2 qe1  RSTB  qe2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQNN3 qe2  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQNN4 QENB HOLD  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQNP1 qe3  Q     VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQNP2 qe3  RSTB  VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMQNP3 qe3  WRSTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQNP4 QENB HOLD  qe3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQIP QEN  QENB  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQIN QEN  QENB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- reset request: RSTRB = OAI21 = not ((RST or WRST) and PDB); RSTR = not RSTRB
+XMRRN1 RSTRB RST  rr1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRRN2 RSTRB WRST rr1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRRN3 rr1  PDB   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRRP1 rr2  RST   VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRRP2 RSTRB WRST rr2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRRP3 RSTRB PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSP RSTR RSTRB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRSN RSTR RSTRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- QOUT = Q and RSTB and WDONE and PDB (NAND4 + inverter; pin drive 4/2 um)
+XMONN1 QON  Q     on1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONN2 on1  RSTB  on2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONN3 on2  WDONE on3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONN4 on3  PDB   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONP1 QON  Q     VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMONP2 QON  RSTB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMONP3 QON  WDONE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMONP4 QON  PDB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOUP QOUT QON   VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOUN QOUT QON   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends lq_control
