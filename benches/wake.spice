@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20p 600n 0 50p
-wrdata pass1.txt v(pd) v(anode) v(xd.lat) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst)
+wrdata pass1.txt v(pd) v(anode) v(xd.lat) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv.pug)
 let half = v(vddh)[0] / 2
 meas tran twr when v(xfe.xch.rstg)=$&half fall=1 from=21n
 let tp2 = twr + 10n

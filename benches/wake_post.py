@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import post, timing  # noqa: E402
-from measure.wave import read_wrdata, need, MeasureError  # noqa: E402
+from measure.wave import read_wrdata, need  # noqa: E402
 
 LIMIT_QUENCH = 4e-9     # a valid quench: onset to 90 % of VDDH within this
 ARMED_V = 0.1           # re-armed: the anode back below this after the quench
@@ -24,7 +24,11 @@ def first_valid_quench(t, pd, anode, lat, qout, vdd, vddh):
         if not timing.crossings(t, anode, ARMED_V, "fall", q90):
             continue
         return release, onset, q90
-    raise MeasureError("no valid quench (QOUT pulse, onset to 90 % within 4 ns, then re-arm)")
+    # No valid quench in the whole run: the figure is then the run's length after the release, a
+    # lower bound on the true release-to-quench time (and past the limit, as the run is longer).
+    print(f"no valid quench (QOUT pulse, onset to 90 % within 4 ns, then re-arm) in the run: "
+          f"release-to-quench printed as its lower bound, the run's {t[-1] - release:.4g} s")
+    return release, None, t[-1]
 
 
 def measure():
@@ -40,18 +44,27 @@ def measure():
     # device let go: RSTG falling). A photon that fires after that is a real quench.
     rstg = need(w1, "v(xfe.xch.rstg)")[0]
     wake_end = timing.first_crossing(t1, rstg, 0.5 * vddh, "fall", rel, what="RSTG (wake reset)")
-    early = timing.count_edges(t1, qout, 0.5 * vdd, "rise", rel, wake_end)
+    post.emit("qout_pulses_during_wake", timing.count_edges(t1, qout, 0.5 * vdd, "rise", rel,
+                                                            wake_end))
+    # DR2 at the wake reset: time the pull-up is on (its gate below VDDH/2) while RSTG is up.
+    pug = need(w1, "v(xfe.xch.xdrv.pug)")[0]
+    post.emit("wake_overlap_ns", timing.overlap(t1, pug, 0.5 * vddh, rstg, 0.5 * vddh,
+                                                a_high=False, after=rel, before=wake_end) * 1e9)
+    post.emit("release_to_quench_ns", (q90 - rel) * 1e9)
 
     w2 = read_wrdata(os.path.join(d, "pass2.txt"))
     t2 = w2["time"]
     pd2, anode2, lat2, qout2 = need(w2, *names)
     rel2, onset2, q902 = first_valid_quench(t2, pd2, anode2, lat2, qout2, vdd, vddh)
-    _, h = timing.holdoff(t2, anode2, vddh, after=onset2)
-    post.emit("qout_pulses_during_wake", early)
     post.emit("dr6_release_to_quench_ns", (q902 - rel2) * 1e9)
+    if onset2 is None:
+        # No quench to take a hold-off from: first_holdoff_* is not printed, so its row reads
+        # "not measured", which fails.
+        print("pass 2: no valid quench, so no first hold-off")
+        return
+    _, h = timing.holdoff(t2, anode2, vddh, after=onset2)
     post.emit("first_holdoff_ns", h * 1e9)
     post.emit("first_holdoff_error_pct", abs(h - 50e-9) / 50e-9 * 100)
-    post.emit("release_to_quench_ns", (q90 - rel) * 1e9)
 
 
 post.main(measure)
