@@ -10,8 +10,8 @@
 *   QENB   out  complement of QEN (one stage earlier: QENB leads QEN by about 60 ps at tt)
 *   RSTR   out  1 = reset requested. RSTR = (RST or WRST) and not PD
 *   RSTRB  out  complement of RSTR
-*   QOUT   out  Q and not RST and not PD and not blanked (blanked from PD until the wake
-*               reset ends)
+*   QOUT   out  Q and not RST and not blanked (blanked from PD until the wake reset ends, so
+*               also while PD = 1: WDONE is 0 whenever PD is 1)
 *   WAKE   out  1 from PD = 1 until the wake reset ends (to lq_holdoff: RC held, RST held 0)
 *   VDD, VSS    1.8 V supply, ground and substrate
 *
@@ -25,6 +25,12 @@
 * would hang if PUOFF never came. The port is kept so that the lead's wiring stays as agreed.
 *
 * Junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um on every device.
+* DR14 (no 1.8 V device sees more than VDD + 0.1 V): a stack node left between two off devices
+* takes the channel charge of the device that turns off last (qw1 reached VDD + 0.38 V, on1..on3
+* -0.30 V), and the gate of an on pfet follows its channel when source and drain swing (HOLD and
+* TWD were pulled to -0.22 V). Stacks put the input that switches last next to the output, big
+* pfets whose gate is a slow signal sit at the rail, and where no order serves every sequence the
+* node carries a small MIM cap to VSS.
 * Leakage: pfet_01v8 at l = 0.15 leaks about 30 nA per um of w when off at ff, 70 C, 1.98 V
 * (about 1e-12 A at l = 0.25), so every pfet is 0.25 um long except the QEN inverter's,
 * which is on in power-down.
@@ -33,7 +39,10 @@
 
 * ---- PDB, RSTB (RSTB nfet 2 um: its falling edge starts QEN falling at the start of a reset)
 XMPBP PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPBN PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* PDB: nfet 1 um (on in PD) and 32 fF; with PDB's nfet next to RSTRB (below), PD's edge drove PDB
+* 0.11-0.12 V over VDD
+XMPBN PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPB  PDB  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMRBP RSTB RST  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRBN RSTB RST  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -58,35 +67,46 @@ XMS3N SETB sb2  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * ---- HOLDB = not (PD or not settled) = NOR(PD, SETB); HOLD = PD or WAKE_HOLD
 XMHAP1 ha1  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHAP2 HOLDB SETB ha1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ha1: 18 fF; the PD pfet's channel charge pushed it 0.11 V over VDD at PD's edge
+XCHA  ha1  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMHAN1 HOLDB PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMHAN2 HOLDB SETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMHIP HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHIN HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- wake reset WRST = settled and not WDONE and not PD = NOR(SETB, WDONE, PD)
-XMWRP1 wr1  SETB  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMWRP2 wr2  WDONE wr1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMWRP3 WRST PD    wr2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* order WDONE (rail), PD, SETB (output): at PD, PD rises, WDONE falls, then SETB rises 1.4 ns later;
+* with SETB at the rail wr1/wr2 were left at VDD between off pfets (VDD + 0.17 V)
+XMWRP1 WRST SETB  wr2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMWRP2 wr1  WDONE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMWRP3 wr2  PD    wr1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMWRN1 WRST SETB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMWRN2 WRST WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* WRST is held at 0 by this nfet while RST swings rr2/RSTRB under the 4 um WRST pfet: 1.5 um and
+* 32 fF (WRST is a slow signal) for the -0.17 V it was pulled to (off in PD: no leakage)
+XMWRN2 WRST WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMWRN3 WRST PD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCWR  WRST  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMWBP WRSTB WRST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWBN WRSTB WRST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- end of the wake reset, same rule and same RC sizes as lq_holdoff's one-shot:
 * QWD: Q has been 0 for about 1.6 ns while WRST is high (QWA = NOR(Q, WRSTB))
-XMQAP1 qw1  Q     VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQAP2 QWA  WRSTB qw1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* WRSTB at the rail, Q next to QWA: Q rises while WRSTB is high (qw1 reached VDD + 0.38 V the other way)
+XMQAP1 qw1  WRSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQAP2 QWA  Q     qw1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQAN1 QWA  Q     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMQAN2 QWA  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMQBP QWAB QWA   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* QWAB: pfet 0.5 um and 18 fF (0.11 V over VDD with 1 um)
+XMQBP QWAB QWA   VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMQBN QWAB QWA   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCQB  QWAB VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XRQW  QWA  QWN   VSS sky130_fd_pr__res_high_po w=0.35 l=19
 XCQW  QWN  VSS   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XMQD  QWN  QWAB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQCP QWDB QWN   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQCN QWDB QWN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMQEP QWD  QWDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* QWD pfet 0.5 um (0.12 V overshoot with 1 um)
+XMQEP QWD  QWDB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMQEN QWD  QWDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * TWD: WRST has been high for about 7 ns (bounds the wake reset if Q stays 1)
 XMTAP TWA  WRSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,6 +121,10 @@ XMTEN TWD  TWDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 * SETW = WRST and (QWD or TWD) = NOR(WRSTB, ENDB), ENDB = NOR(QWD, TWD)
 XMEDP1 ed1  QWD  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEDP2 ENDB TWD  ed1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ed1 and ENDB 32 fF each: QWD and TWD can rise within 0.4 ns of each other at the end of a wake
+* reset (ed1 left between off pfets), and ENDB's fall under the on TWD pfet pulled TWD to -0.22 V
+XCED  ed1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCEB  ENDB VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMEDN1 ENDB QWD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMEDN2 ENDB TWD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMSWP1 sw1  WRSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -112,6 +136,9 @@ XMDAP1 da1  SETW  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 XMDAP2 WDONEN WDONE da1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDAN1 WDONEN SETW  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMDAN2 WDONEN WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* latch nodes 32/18 fF: each output dipped 0.11-0.21 V below 0 V as the other side's pfet turned on
+XCDN  WDONEN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCDD  WDONE  VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMDBP1 db1  PD    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDBP2 WDONE WDONEN db1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDBN1 WDONE PD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -123,37 +150,45 @@ XMWKN WAKE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * ---- quench enable, the 0.2 ns path: QENB = AOI31 = not ((Q and RSTB and WRSTB) or HOLD),
 * one stage from Q; QEN = not QENB. The 3-stack nfets are 4 um so QENB falls in ~50 ps into
 * a shifter gate (10-20 fF) plus the QEN inverter. Pull-up (QEN falling at the start of a
-* reset, on the reset's path): RSTB pfet 6 um (Q, WRSTB 3 um) over a 10 um HOLD pfet.
+* reset, on the reset's path): RSTB pfet 6 um (Q, WRSTB 3 um) under a 14 um HOLD pfet at the
+* rail. The HOLD pfet sits at the rail so that its source and drain stay at VDD while QENB swings
+* (below QENB it pulled HOLD to -0.22 V at each quench); 14 um (10 before) to hold qe3, and
+* through the Q pfet QENB, nearer VDD when RST's end injects the RSTB pfet's channel charge
+* (QENB peaks 0.08 V over VDD in the stress bench).
 XMQNN1 QENB Q     qe1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNN2 qe1  RSTB  qe2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNN3 qe2  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNN4 QENB HOLD  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQNP1 qe3  Q     VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMQNP2 qe3  RSTB  VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMQNP3 qe3  WRSTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMQNP4 QENB HOLD  qe3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQNP1 QENB Q     qe3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQNP2 QENB RSTB  qe3 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMQNP3 QENB WRSTB qe3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQNP4 qe3  HOLD  VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMQIP QEN  QENB  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQIN QEN  QENB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- reset request: RSTRB = OAI21 = not ((RST or WRST) and PDB); RSTR = not RSTRB
-XMRRN1 RSTRB RST  rr1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRRN2 RSTRB WRST rr1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRRN3 rr1  PDB   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PDB's nfet next to RSTRB: at PD, PDB falls with RST = WRST = 0, and at the bottom it left rr1 at
+* 0 V between off devices (-0.14 V); here rr1 sits at VDD - Vt then.
+XMRRN1 rr1  RST   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRRN2 rr1  WRST  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRRN3 RSTRB PDB  rr1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRRP1 rr2  RST   VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRRP2 RSTRB WRST rr2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRRP3 RSTRB PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRSP RSTR RSTRB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRSN RSTR RSTRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- QOUT = Q and RSTB and WDONE and PDB (NAND4 + inverter; pin drive 4/2 um)
+* ---- QOUT = Q and RSTB and WDONE (NAND3 + inverter; pin drive 4/2 um). PD is not an input:
+* WDONE is cleared by PD at once; a PDB device at the bottom of the stack left on1..on3 at 0 V
+* between off devices when it fell (-0.30 V). WDONE's fall at PD, with Q = 0, still isolates
+* on1/on2: 32 fF on on2.
 XMONN1 QON  Q     on1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMONN2 on1  RSTB  on2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMONN3 on2  WDONE on3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMONN4 on3  PDB   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONN3 on2  WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCON  on2  VSS   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMONP1 QON  Q     VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMONP2 QON  RSTB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMONP3 QON  WDONE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMONP4 QON  PDB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOUP QOUT QON   VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOUN QOUT QON   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -45,6 +45,12 @@
 * ff 0.814 / 0.958, i.e. +-22.4 % about a centre of 0.955 x.
 *
 * Junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um on every device.
+* DR14 (no 1.8 V device sees more than VDD + 0.1 V): a stack node left between two off devices
+* takes the channel charge of the device that turns off last, and was driven 0.3-0.4 V past the
+* rail (lb1, qa1). The stacks put the input that usually switches last next to the output; where
+* no order serves every sequence (the RST latch, the clear NOR, the RUNB NAND), the node carries a
+* small MIM cap to VSS. Nodes held by a small device while a fast edge couples in (RSTN, CHG, CLRB,
+* QLAB, en1) carry one too; inverters whose output overshot by 0.1-0.2 V have a smaller pfet.
 * Leakage: pfet_01v8 at l = 0.15 leaks about 30 nA per um of w when off at ff, 70 C, 1.98 V
 * (about 1e-12 A at l = 0.25), so every pfet is 0.25 um long except the recovery inverter
 * and the unselected-tap ties, which carry no voltage in power-down.
@@ -54,9 +60,12 @@
 * ---- enable: PDWB = not (PD or WAKE), PDW = PD or WAKE
 XMENP1 en1  PD   VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMENP2 PDWB WAKE en1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* en1: about 18 fF; the PD pfet's channel charge pushed it 0.1 V over VDD at PD's edge
+XCEN  en1  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMENN1 PDWB PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMENN2 PDWB WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMPWP  PDW  PDWB VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PDW pfet 0.5 um: with 1 um its channel charge drove PDW 0.1 V over VDD at the end of a wake
+XMPWP  PDW  PDWB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMPWN  PDW  PDWB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ---- RUNB = not (Q and RSTBI and PDWB): NAND3; 3-stack nfets 2 um so Q -> RC start is ~0.1 ns
@@ -68,13 +77,22 @@ XMRBN2 rb1  RSTBI rb2  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMRBN3 rb2  PDWB  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- charging inverter: pfet 12/0.25 measured 0.43 kohm at tt (0.4 % of R: charging resistance < 1 %)
+* Q stays next to RUNB (it switches while the others are off); rb1/rb2 fall below 0 V when PDWB
+* falls with Q = 0 (-0.1 V at ff_hot without this 18 fF)
+XCRB  rb2  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMCHP  CHG  RUNB VDD  VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCHN  CHG  RUNB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * timing resistor, about 100 kohm: large against every switch, small enough for caps of 0.2-0.6 pF
+* CHG: about 32 fF; the 12 um pfet turning on pulled CHG 0.18 V below 0 V (ss_cold) before it
+* rose; 0.43 kohm x 32 fF adds about 14 ps to the RC start
+XCCH  CHG  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XRH   CHG  RCN  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-* restore switch: 4 um, with the 4 um tap switch about 0.35 ns time constant on the largest cap,
-* so the node is back at 0 V well within the shortest RST (about 4.5 ns)
-XMRS   RCN  RUNB VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* restore switch: 1 um. The restore current flows back through the selected tap switch and drove
+* CBk below 0 V by R(tap)/(R(restore) + R(tap)) of RCN: -0.15 V with 4 um, -0.12 V with 2 um at
+* ff_hot; -0.07 V with 1 um (stress bench). RCN's restore then takes 0.49 ns to 1/e at code 0, tt
+* (0.68 ns at ss_cold), about 2.7 times that at code 3 by the cap ratio; the node restores through
+* all of RST and the time Q is 0 before the next hold-off
+XMRS   RCN  RUNB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- select decoder: D0..D3 one-hot, DkB complements
 XMS0P  S0B  SEL0 VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -138,48 +156,70 @@ XC3   RCN  CB3  sky130_fd_pr__cap_mim_m3_1 w=24.58 l=10
 * ---- signal-recovery inverter (threshold about 0.55 VDD, see the header) and a restoring stage
 XMRVP  TRIPB RCN  VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMRVN  TRIPB RCN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XMTRP  TRIP  TRIPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTRN  TRIP  TRIPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TRIP: pfet 1 um, nfet 1.5 um; with 2/1 TRIP overshot VDD by 0.14 V (ss_cold) when the restore
+* snaps TRIPB up through the 10 um pfet
+XMTRP  TRIP  TRIPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRN  TRIP  TRIPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * ---- RST latch, reset-dominant: RSTN = NOR(TRIP, RSTI); RSTI = NOR(RSTN, CLR)
 XMLAP1 la1  TRIP VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLAP2 RSTN RSTI la1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RSTN: 32 fF; when the clear drops RSTI, XMLAP2 turning on pulled RSTN (held by no device) to
+* -0.23 V (ff_hot), -0.29 V (ss_cold); RSTI's own dip at set falls with it
+XCRN  RSTN VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMLAN1 RSTN TRIP VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLAN2 RSTN RSTI VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLBP1 lb1  CLR  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLBP2 RSTI RSTN lb1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lb1: 32 fF. CLR rising with RSTN already high (PD) leaves lb1 between two off pfets and drove it
+* to VDD + 0.41 V; the other order does the same every cycle (RSTN rises after CLR)
+XCLB  lb1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMLBN1 RSTI CLR  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLBN2 RSTI RSTN VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clear: CLRB = NOR(QLD, TMX, PDW); CLR = not CLRB
 XMCLP1 cl1  QLD  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCLP2 cl2  TMX  cl1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCLP3 CLRB PDW  cl2  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCLN1 CLRB QLD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMCLN2 CLRB TMX  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMCLN3 CLRB PDW  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMCIP  CLR  CLRB VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cl1: 32 fF; QLD and TMX can rise together (Q falls near the end of a 7 ns RST): VDD + 0.41 V
+* without it. Nfets 1 um (QLD, TMX) to pull the caps' charge down at the clear's start; PDW's
+* 1.5 um holds CLRB against the PDW pfet's channel charge at PD's edge (PDW is 1 in PD, so no
+* leakage); 32 fF on CLRB itself for the rest (CLRB reached VDD + 0.18 V)
+XCC1  cl1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMCLN1 CLRB QLD  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLN2 CLRB TMX  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLN3 CLRB PDW  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XCCB  CLRB VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* CLR pfet 0.5 um: CLRB rises fast off the caps and the 2 um pfet's channel charge drove CLR
+* 0.14 V over VDD
+XMCIP  CLR  CLRB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMCIN  CLR  CLRB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * RSTBI (internal complement) and the RST output buffer (drives lq_control, about 20 fF)
 XMRIP  RSTBI RSTI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRIN  RSTBI RSTI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMROP  RST  RSTBI VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RST pfet 3 um: RST's rising edge with 4 um pushed lq_control's rr2 0.1 V over VDD
+XMROP  RST  RSTBI VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMRON  RST  RSTBI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- QLD: "Q has been 0 for about 1.6 ns while RST is high" (RC of res_high_po and MIM, so
 * the 1 ns minimum of DR4 holds at ff; it starts only once Q has fallen, so it tracks the path)
 * QLA = NOR(Q, RSTBI) charges QN through 20 kohm; QLAB discharges it at once.
-XMQAP1 qa1  Q     VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQAP2 QLA  RSTBI qa1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RSTBI at the rail, Q next to QLA: Q rises while RSTBI is high (each photon) and with Q at the
+* rail that left qa1 between two off pfets (VDD + 0.38 V)
+XMQAP1 qa1  RSTBI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQAP2 QLA  Q     qa1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQAN1 QLA  Q     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMQAN2 QLA  RSTBI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMQBP  QLAB QLA   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* QLAB: pfet 0.5 um and 18 fF; QLA's fast rise drove QLAB 0.11 V over VDD
+XMQBP  QLAB QLA   VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMQBN  QLAB QLA   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCQB  QLAB VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XRQ   QLA  QN    VSS sky130_fd_pr__res_high_po w=0.35 l=19
 XCQ   QN   VSS   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XMQD   QN   QLAB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQCP  QLDB QN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQCN  QLDB QN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMQEP  QLD  QLDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* QLD pfet 0.5 um: with 1 um QLD overshot VDD by 0.10-0.12 V as it fell
+XMQEP  QLD  QLDB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMQEN  QLD  QLDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ---- TMX: "RST has been high for about 7 ns" (bounds RST when Q stays 1)

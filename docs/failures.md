@@ -20,3 +20,74 @@ Each entry: what failed, its cause, the fix. Figures name the deck or bench that
   rst_stuck = 1 with four regular 5.0 ns RST pulses: the run ended while a fifth was high, and
   "high at the end" counted as stuck. Fix: a pulse open at the end counts by how long it has been
   high (stuck only past 20 ns).
+
+## lq_bias and lq_comparator
+
+- **Comparator delay 2.6-3.4 ns in its first form.** Cause: 5 um2 loads and a mirror second stage
+  slowed the latch's regeneration, and charging the common source used up tail current. Fix:
+  1.0/1.45 um2 loads, a 40/0.25 input pair in weak inversion, a skewed inverter on B as second
+  stage, a 79 uA tail: 0.66 ns at tt, 0.82 ns at ss_cold (block decks); the trip sigma stayed at
+  6.1-6.3 mV (trip bench, 50 samples) against 8, so the smaller loads cost no row.
+- **Hysteresis 20 mV at the plan's load ratio of 1.3.** It is steep in the ratio (30 mV at 1.4,
+  40 mV at 1.5). Fix: ratio 1.45: 26-35 mV over the corners (trip bench).
+- **132 nA power-down leakage at ff_hot.** Cause: pfet_01v8 at L = 0.15 leaks about 32 nA/um when
+  off at ff, 70 C (0.67 nA/um at L = 0.18): the output inverter's 6 um pfet. Fix: L = 0.18.
+- **VREF settled in 107-122 ns after power-down**, against the wake's 150 ns. Cause: 72 um2 pfet
+  mirror devices slewing their gate. Fix: 32 um2 devices: 63-91 ns; VREF's own sigma rose from
+  2.3 to 2.9 mV.
+- **The comparator's input node reached 2.75 V at wake (ff_hot), with the pair's drain at 0 V**
+  (DR14). Cause: with the clamp's gate at VDD in power-down, the input floated up to VDD - 0.2 V on
+  the clamp's leakage, and at wake the tail's rise coupled the common source into it through the
+  pair's gate-to-well capacitance. A 4 uA sink on the input made the common source undershoot to
+  -0.24 V and loaded the anode. Fix: the clamp's gate is driven to 0 V in power-down and the input
+  held at 0 V; a 0.2 pF MIM and a 2 um pfet hold the clamp's gate against the anode's edges.
+- **The VREF copy draws 20 uA from VDD**, not the 10 uA of the architecture's budget (the folded
+  mirror's two legs). The channel is still at 104 uA against 150 (idle bench, tt).
+
+## lq_level_shifter, lq_driver, lq_reset
+
+- **The shifter powered up in the wrong state** at 1 us VDDH ramps (tt, ss_cold) even with its OUT
+  side's pfet four times stronger. Cause: during a ramp the capacitive division sets the nodes,
+  not leakage, and the large pfet's gate coupled OUTB up with VDDH. Fix: fixed MIM caps (OUT to
+  VDDH, OUTB to VSS), a small MP2 and a keeper: the right state with up to 0.4 V of adverse offset
+  on the input pfet for ramps of 10 ns to 100 us, and 60 of 60 mismatch samples.
+- **OUT fell in 3.1 ns at ss_cold, 3.6 V.** Cause: a 3 um pull-down with a 1.62 V gate barely beat
+  a 1.5 um pfet at 3.6 V. Fix: 8 um pull-down, 1 um pfet: 0.19 ns.
+- **The pull-up was sensed off late** (0.95 ns from its gate's rise to the reset gate's rise).
+  Cause: a low-threshold inverter let the sense ride on a weak pfet's rise. Fix: the threshold set
+  by a 1/25 replica of the pull-up against an 8:1 ratio, into a plain inverter: 0.36-0.49 ns.
+- **PUOFF's buffers leaked 55 nA at ff_hot.** Cause: thin-oxide devices. Fix: thick-oxide buffers
+  powered from VDD: 0.16 nA.
+- **The reset held a held-on avalanche at 0.165-0.20 V**, right on trip- (about 0.185 V), with a
+  40 um device (52-61 ohm). Fix: 64 um (35 ohm): 0.10-0.13 V, and a faster fall (0.5 against
+  0.76 ns); the kick when the reset lets go grew from -37 to -50 mV, still negative.
+
+## lq_holdoff and lq_control
+
+- **Power-down leakage 1.16 uA at ff_hot.** Cause: pfet_01v8 at l = 0.15 leaks about 30 nA/um off
+  (ff, 70 C, 1.98 V). Fix: l = 0.25 on every pfet that is off in power-down: 0.58 nA.
+- **Armed current 0.86 uA from the settle timer.** Cause: its node kept creeping through the
+  first inverter's threshold for another RC time. Fix: a weak feedback pfet snaps the node to VDD
+  once tripped: 4.2 nA.
+- **A transmission gate on the RC node measured 5.6 kohm at 1.0 V** (5.6 % of R). Fix: each tap's
+  bottom plate goes to VSS through an nfet with full gate drive (about 0.2 kohm); unselected
+  bottom plates are tied to the RC node so they take no charge.
+- **Q-fall to RST-fall only 1.06 ns at ff 0 C** (DR4 wants 1 ns). Fix: a larger delay cap in the
+  one-shot's Q-low timer: 1.15 ns at ff, 1.67 ns at tt (block decks); 1.2-2.7 ns in the retrigger
+  bench before the DR14 changes below, 1.4-3.7 ns after.
+- **RST to QEN falling took 0.45 ns.** Cause: the AOI's pull-up ran through series l = 0.25
+  pfets. Fix: wider devices there: 0.30 ns.
+- **The hold-off's fixed part was 3.4-8.4 ns, not the 0.2 ns the first trim assumed**, so the
+  first cut ran from -15 % (ff, 0 C) to +36 % (ss, 70 C) at code 0 (holdoff bench, every corner).
+  Cause: the anode's 50 %-to-50 % interval holds the one-shot, control, shifter, interlock and
+  reset delays and the RC node's start from its restored level, and these grow with the code's
+  load. Fix: each code's cap rescaled so that the mean of its extremes (fixed part plus scaled RC
+  part) lands on its nominal: -24 % to +21 % over every corner and temperature.
+- **DR14: stack nodes pushed past the rails** (up to VDD + 0.41 V and -0.30 V; stress bench 335-413
+  mV over VDD). Cause: a node left between two off devices takes the channel charge of the last
+  device to turn off, up to about |Vt| past the rail; small l = 0.25 pfets switching into lightly
+  loaded nodes on fast edges did the same to outputs. Fix: the input that switches last next to
+  the output; where no order serves every sequence (RST latch, clear NOR, QOUT NAND), a 16 um2 MIM
+  cap to VSS on the node; smaller pfets where an edge is not timed; the restore switch from 4 to
+  1 um (its current pulled a tap's bottom plate to -0.15 V). Both cells now reach 89-94 mV over
+  VDD. Four orderings tried on the way each moved the overshoot to another node and were undone.
