@@ -13,9 +13,14 @@
 * Current from VDD while awake: 20 uA (10 uA diode leg XMP0 + 10 uA copy into the resistor).
 .subckt lq_bias IBIAS PD VBN VREF VDD VSS
 
-* PD inverter; long L keeps its ff_hot leakage small (a mode pin, no speed needed)
-XPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+* PD inverter; long L keeps its ff_hot leakage small (a mode pin). The pfet is 1 um (0.42 before)
+* so PDB still rises within about 3 ns into the MIM below at ss_cold: PDB's rise starts the VREF
+* copy at wake. The nfet stays 0.42 um: at 1 um its gate-drain capacitance drove PDB to -0.08 V.
+XPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
 XNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+* 32 fF MIM (4 x 4 um) on PDB: PD's 100 ps edge, through the inverter's gate-drain capacitance,
+* drove PDB 0.16 V below 0 V and 0.14 V over VDD against the two 0.5 um2 gates alone (DR14)
+XCPB PDB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Reference diode: 8 um2 and L = 4 for matching and output resistance (Vgs about 0.97 V at 10 uA,
 * moderate inversion, gm/I about 6 /V: 1.2 mV of mismatch costs about 1 % of current)

@@ -22,6 +22,9 @@
 * PD inverter (slow edge is fine: PD is a mode pin); long L keeps its ff_hot leakage small
 XPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+* 32 fF MIM (4 x 4 um) on PDB: PD's 100 ps edge, through the inverter's gate-drain capacitance,
+* drove PDB 0.15 V below 0 V and 0.14 V over VDD against the three small gates alone (DR14)
+XCPB PDB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Own tail mirror from VBN (DR7): 5 uA nfet copy of the 10 uA reference (half the width of lq_bias's
 * L = 4 diode), folded into a pfet diode; PD opens XMNS and pulls PB to VDD, so the tail and the

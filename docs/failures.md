@@ -91,3 +91,26 @@ Each entry: what failed, its cause, the fix. Figures name the deck or bench that
   cap to VSS on the node; smaller pfets where an edge is not timed; the restore switch from 4 to
   1 um (its current pulled a tap's bottom plate to -0.15 V). Both cells now reach 89-94 mV over
   VDD. Four orderings tried on the way each moved the overshoot to another node and were undone.
+- **DR14: the power-down inverters' outputs of lq_bias and lq_comparator went 0.15-0.16 V past the
+  rails** on the stress bench's 100 ps PD edge, coupled through the inverter's gate-drain
+  capacitance into about 10 fF of gates (149-163 mV over VDD, the row's last item). Fix: a 32 fF
+  MIM on each. In lq_bias the cap slowed the VREF copy's start (VREF within 1 mV 92 ns after PD
+  fell at ss_cold); its PD inverter's pfet went from 0.42 to 1 um (89 ns). A wider nfet there was
+  tried and dropped: its own gate-drain coupling drove the node to -0.08 V. The stress row is now
+  met at every corner, 88.6-94.2 mV over VDD against 100 (stress bench).
+- **The comparator's output undershoots 18 mV** when QENB rises in lq_control (a gate kick while
+  only the output inverter's nfet holds Q low). A 3 um nfet cut it to 13 mV but cost 10-12 ps of
+  comparator delay; it was left at 2 um. It is part of the 94 mV at ff_hot.
+
+## The trip-sigma figure and the order of devices
+
+The trip bench's 50-sample sigma went from 6.1 mV to 3.2 mV at tt when two MIM caps were added to
+the power-down inverters of lq_bias and lq_comparator, which the trip bench holds static and which
+cannot move the trip point. Moving the caps to the end of each subcircuit gave 4.2 mV; with 200
+samples the cells before the change gave 5.7 mV and after it 4.4 mV (scratch runs of the block
+work, not kept). Each added device takes mismatch draws and shifts which draw every later device
+gets, and the spread between these figures is wider than 50 samples' own scatter (about 10 %), so
+the draws of consecutive seeds may not be independent. The row is met either way (<= 8 mV), but
+the figure is not a measure of the circuit to better than about 2 mV: 3.2 mV is not an improvement
+on 6.1 mV. To be looked at again with more samples when the layout's netlist replaces the
+schematic.

@@ -23,7 +23,7 @@ netlist); "pending" rows stand in `signoff/pending`.
 | DR11 | trip and hysteresis run on lq_bias + lq_comparator only; benches start from a released power-down. | The time of each `.ci/run`, in the issue's closing note. | measured |
 | DR12 | Both level shifters come up with OUT = 1, OUTB = 0 with VDD absent (fixed MIM caps and a keeper); the driver reads OUTB of both and the reset shifter takes its inputs swapped, so the VDDH domain powers up with the pull-up on and the reset off. | Row `powerup` (both supply orders: armed time before PD release = 0). | met |
 | DR13 | Gate-and-count logic. | Not built yet. | pending (`gate-and-count`) |
-| DR14 | The input pair's n-well on its common source; the clamp's gate is pulled to 0 V and its output held at 0 V in power-down. | Row `stress` (stress bench: largest voltage across two terminals of every 1.8 V device, less VDD, <= 100 mV). | see the README's table |
+| DR14 | The input pair's n-well on its common source; the clamp's gate is pulled to 0 V and its output held at 0 V in power-down; stack orders and small caps keep every internal node of the logic within the rails (`docs/failures.md`). | Row `stress` (stress bench: largest voltage across two terminals of every 1.8 V device, less VDD, <= 100 mV, over wake, two cycles and power-down). | met (88.6-94.2 mV: thin margin at ff_hot) |
 
 ## Second review (issue 4)
 
