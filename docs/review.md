@@ -12,7 +12,7 @@ netlist); "pending" rows stand in `signoff/pending`.
 |---|---|---|---|
 | DR1 | Diode bench model with V_EX = VDDH - 50 mV (`benches/spad.spice`): the quench rail takes the excess bias below zero and the latch clears. | Row `latch_at_reset` (retrigger bench: latch state when RST rises, every corner, sel 0 and 3, vddh 3.0 and 3.6); the quench bench prints it too. Fault `stuck_latch` (`tests/faults/stuck_latch.patch`) must fail that row. | met; fault run by `signoff run` |
 | DR2 | Interlock in the VDDH domain (`lq_driver`): RSTG = NOT NAND3(RST_H, pull-up not asked, pull-up sensed off by a replica); the pull-up's NAND waits for RSTG sensed low by a replica of the reset gate. | Row `interlock_overlap` (retrigger bench, < 0.3 ns; 0 ns measured). Fault `interlock_removed` (the reset gate follows RST_H alone) must fail it. The wake reset goes through the same interlock: row `wake_interlock_overlap` (wake bench, from the release to the end of the wake reset). | met; fault run by `signoff run` |
-| DR3 | RST is a one-shot of its own (`lq_holdoff`): it ends when Q has been 0 for about 1.7 ns, or after at most about 7 ns (tt) with Q still 1; the RC is restored during RST, so a comparator still tripped starts a fresh hold-off. | Row `held` (held bench: an avalanche held on through reset; RST must pulse and never stay high beyond 20 ns). | met |
+| DR3 | RST is a one-shot of its own (`lq_holdoff`): it ends when Q has been 0 for about 2 ns, or after a bounded width (about 6 ns at tt, 8.4 ns at ss_cold) with Q still 1; the RC is restored during RST, so a comparator still tripped starts a fresh hold-off. | Row `held` (held bench: an avalanche held on through reset; RST must pulse and never stay high beyond 20 ns). | met |
 | DR4 | The same one-shot: RST falls after Q has been low for a delay, so it tracks the real reset path; its width is bounded for DR3. | Row `reset_after_q` (retrigger bench: RST-fall minus Q-fall >= 1 ns); row `spurious`. | met |
 | DR5 | retrigger counts rising edges of Q, QEN and the anode, not only anode crossings; wake counts only a QOUT pulse with onset-to-90 % <= 4 ns followed by re-arm; the passive path has a 0 V probe whose measured current is subtracted. | Rows `spurious`, `wake`, `pd_current`. Faults: `stuck_latch` and `interlock_removed` as above; the comparator-bias-cut fault is not written yet (pending). | met; one fault pending |
 | DR6 | The anode is held at VDDH until the bias-settle timer ends (`lq_control`); the wake reset is the last step and un-blanks QOUT. | Row `wake`; row `wake_photon` (one photon 10 ns after the wake reset: first valid quench within 300 ns). | met |
