@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import post, timing  # noqa: E402
-from measure.wave import read_wrdata, need, MeasureError  # noqa: E402
+from measure.wave import read_wrdata, need  # noqa: E402
 
 TPH1 = 300e-9
 
@@ -20,19 +20,11 @@ def measure():
         w, "v(anode2)", "v(xd2.lat)", "v(xch2.q)", "v(xch2.rst)", "v(xch2.qen)", "v(vref)",
         "v(qout1)", "v(anode1)")
     half = 0.5 * vdd
-    onset = timing.first_crossing(t, lat, 0.5, "rise", TPH1 - 1e-9, what="channel 2's latch")
-    rst_fall = timing.first_crossing(
-        t, rst, half, "fall", timing.first_crossing(t, rst, half, "rise", onset, what="RST"),
-        what="RST")
-    end = rst_fall + 1e-6
-    if t[-1] < end:
-        raise MeasureError("the run ends before the 1 us window")
-    n = max(timing.count_edges(t, q, half, "rise", rst_fall, end),
-            timing.count_edges(t, qen, half, "rise", rst_fall, end))
+    r = timing.after_reset(t, lat, rst, q, qen, anode, vdd, vddh, TPH1 - 1e-9)
     post.emit("vref_mv", timing.value_at(t, vref, TPH1 - 10e-9) * 1e3)
     post.emit("sleeping_qout_pulses", timing.count_edges(t, qout1, half, "rise"))
     post.emit("sleeping_anode_min_v", min(anode1[t > 100e-9]))
-    post.emit("spurious_quenches", n)
+    post.emit("spurious_quenches", r["spurious"])
 
 
 post.main(measure)

@@ -166,3 +166,30 @@ def peak(t, y, after=None, before=None):
     if not np.any(keep):
         raise MeasureError("no samples in the window")
     return float(np.max(y[keep]))
+
+
+def after_reset(t, latch, rst, q, qen, anode, vdd, vddh, after, window=1e-6):
+    """The retrigger count of DR5: after a photon (the latch rising past `after`), the reset that
+    ends its quench, then the rising edges of Q, of the quench enable QEN and of the anode
+    through VDDH/2 in the `window` after RST falls.
+
+    Returns a dict: onset, rst_rise, rst_fall, end, q_edges, qen_edges, anode_edges, and
+    spurious (the largest of the three counts: a loop whose anode never falls still shows on Q
+    and QEN).
+    """
+    half = 0.5 * vdd
+    onset = first_crossing(t, latch, 0.5, "rise", after, what="avalanche latch")
+    rst_rise = first_crossing(t, rst, half, "rise", onset, what="RST")
+    rst_fall = first_crossing(t, rst, half, "fall", rst_rise, what="RST")
+    end = rst_fall + window
+    t = np.asarray(t, dtype=float)
+    if t[-1] < end:
+        raise MeasureError(f"the run ends at {t[-1]:.4g} s, before the window after the reset "
+                           f"({end:.4g} s)")
+    counts = {
+        "q_edges": count_edges(t, q, half, "rise", rst_fall, end),
+        "qen_edges": count_edges(t, qen, half, "rise", rst_fall, end),
+        "anode_edges": count_edges(t, anode, 0.5 * vddh, "rise", rst_fall, end),
+    }
+    return dict(onset=onset, rst_rise=rst_rise, rst_fall=rst_fall, end=end,
+                spurious=max(counts.values()), **counts)

@@ -170,3 +170,33 @@ def test_read_raw_truncated_raises(tmp_path):
     p.write_bytes(head.encode() + np.zeros(3, dtype="<f8").tobytes())
     with pytest.raises(MeasureError, match="truncated"):
         read_raw(p)
+
+
+def _cycle(t, loop):
+    """A photon at 10 ns, quench to 40 ns, RST 40-45 ns; with loop, Q stays 1 and QEN and Q pulse
+    again at 60 and 100 ns while the anode is held (a loop whose anode never falls)."""
+    lat = np.where((t >= 10e-9) & (t < 12e-9), 1.0, 0.0)
+    rst = np.where((t >= 40e-9) & (t < 45e-9), 1.8, 0.0)
+    q = np.where((t >= 11e-9) & (t < 43e-9), 1.8, 0.0)
+    qen = np.where((t >= 11e-9) & (t < 40e-9), 1.8, 0.0)
+    anode = np.where((t >= 12e-9) & (t < 42e-9), 3.3, 0.0)
+    if loop:
+        for s in (60e-9, 100e-9):
+            q = np.where((t >= s) & (t < s + 20e-9), 1.8, q)
+            qen = np.where((t >= s) & (t < s + 20e-9), 1.8, qen)
+    return lat, rst, q, qen, anode
+
+
+def test_after_reset_clean_and_loop():
+    t = np.linspace(0, 1.2e-6, 120001)
+    r = timing.after_reset(t, *_cycle(t, False), 1.8, 3.3, 0.0)
+    assert r["rst_fall"] == pytest.approx(45e-9, abs=2e-11)
+    assert r["spurious"] == 0
+    r = timing.after_reset(t, *_cycle(t, True), 1.8, 3.3, 0.0)
+    assert (r["q_edges"], r["qen_edges"], r["anode_edges"], r["spurious"]) == (2, 2, 0, 2)
+
+
+def test_after_reset_short_run_raises():
+    t = np.linspace(0, 500e-9, 5001)
+    with pytest.raises(MeasureError, match="before the window"):
+        timing.after_reset(t, *_cycle(t, False), 1.8, 3.3, 0.0)
