@@ -4,15 +4,17 @@ Lecquen held: an avalanche held on through the reset (DR3): RST must pulse, neve
 * stays 1. RST must then end after its bounded width and a new hold-off must start: periodic RST
 * pulses. Released from power-down at 20 ns; the photon at 300 ns; hold-off code 0.
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param tph1=300n
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 IIB 0 ibias 10u
-VPD pd 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
-VS0 sel0 0 0
-VS1 sel1 0 0
+VPD pdi 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VS0 s0i 0 0
+VS1 s1i 0 0
+XDRV pdi s0i s1i pd sel0 sel1 vdd 0 lq_drive
 XFE anode ibias pd pd sel0 sel1 qout vdd vddh 0 lq_frontend
 CQOUT qout 0 50f
 XD anode ph passive 0 lq_spad vex={vddh-0.05} stuck=1

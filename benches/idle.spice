@@ -2,14 +2,16 @@ Lecquen active supply current with no photons: both supplies summed, IBIAS repor
 * Released from power-down at 20 ns; armed with no photon. A settled transient, never an operating
 * point: the post script averages over 1-2 us (the wake is long over).
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 IIB 0 ibias 10u
-VPD pd 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
-VS0 sel0 0 0
-VS1 sel1 0 0
+VPD pdi 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VS0 s0i 0 0
+VS1 s1i 0 0
+XDRV pdi s0i s1i pd sel0 sel1 vdd 0 lq_drive
 XFE anode ibias pd pd sel0 sel1 qout vdd vddh 0 lq_frontend
 CQOUT qout 0 50f
 XD anode ph passive 0 lq_spad vex={vddh-0.05}

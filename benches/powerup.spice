@@ -4,6 +4,7 @@ Lecquen power-up in either supply order (DR12): the diode stays disarmed until P
 * released at 4 us. Armed means the excess bias V_EX - V_ANODE above zero; the post script adds up
 * the time the diode is armed with VDDH at its full value before PD is released (must be 0).
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param order=0
@@ -11,10 +12,11 @@ Lecquen power-up in either supply order (DR12): the diode stays disarmed until P
 VDDH vddh 0 PWL(0 0 {th0 - 1u} 0 {th0} {vddh})
 VDD vdd 0 PWL(0 0 {tl0} 0 {tl0 + 1u} {vdd})
 VPDR pdrel 0 PWL(0 1 4u 1 4.0001u 0)
-BPD pd 0 V = v(vdd) * v(pdrel)
+BPD pdi 0 V = v(vdd) * v(pdrel)
 IIB 0 ibias 10u
-VS0 sel0 0 0
-VS1 sel1 0 0
+VS0 s0i 0 0
+VS1 s1i 0 0
+XDRV pdi s0i s1i pd sel0 sel1 vdd 0 lq_drive
 XFE anode ibias pd pd sel0 sel1 qout vdd vddh 0 lq_frontend
 CQOUT qout 0 50f
 XD anode ph passive 0 lq_spad vex={vddh-0.05}

@@ -1,7 +1,11 @@
-"""Post script of the quench bench: onset-to-quench of both photons, the worse as the figure.
+"""Post script of the quench bench: onset to quench, long-armed and across the reset (R9).
 
-Also prints, for DR1, whether the avalanche latch is still set when RST rises (it must not be:
-the quench rail takes the excess bias below zero).
+Pass 1: one photon on the long-armed channel. Pass 2: cycles of PER, each with photon A (as pass
+1's) and photon B swept from RST rising to 5 ns after RST falls. Every avalanche is found by the
+diode model's current. The figure onset_to_quench_ns is the worst over pass 1, every A and every
+B; B's cases are printed apart: 'falling' (Q still 1 at B's onset: the anode falling, or held by
+the reset against the avalanche) and 'rearmed' (Q already 0), each with the largest avalanche
+charge. Also printed: latch_at_rst (DR1), the sweep's coverage and the hold-off after each B.
 """
 
 import os
@@ -10,32 +14,84 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import post, timing  # noqa: E402
-from measure.wave import read_wrdata, need  # noqa: E402
+from measure.wave import read_wrdata, need, MeasureError  # noqa: E402
 
 TPH1 = 400e-9
+PER = 90e-9        # the deck's {per}
+DSW = 0.25e-9      # the deck's {dsw}
+TAIL = 5e-9        # the sweep runs to this long after RST falls
 
 
 def measure():
     d = post.run_dir()
+    vdd = post.param("vdd")
     vddh = post.param("vddh")
-    cols = ("v(anode)", "v(xd.lat)", "v(xfe.xch.q)", "v(xfe.xch.rst)", "v(xfe.xch.rstg)")
+    half = 0.5 * vdd
     w1 = read_wrdata(os.path.join(d, "pass1.txt"))
     t1 = w1["time"]
-    anode1, lat1, q1, rst1, rstg1 = need(w1, *cols)
-    on1, d1 = timing.onset_to_quench(t1, lat1, anode1, vddh, after=TPH1 - 1e-9)
-    rst_rise = timing.first_crossing(t1, rst1, 0.5 * post.param("vdd"), "rise", on1, what="RST")
-    latch_at_rst = timing.value_at(t1, lat1, rst_rise)
-    rearm = timing.first_crossing(t1, rstg1, 0.5 * vddh, "fall", rst_rise, what="RSTG")
+    anode1, lat1, iav1, rst1 = need(w1, "v(anode)", "v(xd.lat)", "v(xd.iav)", "v(xfe.xch.rst)")
+    on1, d1 = timing.onset_to_quench(t1, iav1, anode1, vddh, after=TPH1 - 1e-9)
+    rr1 = timing.first_crossing(t1, rst1, half, "rise", on1, what="RST")
+    rf1 = timing.first_crossing(t1, rst1, half, "fall", rr1, what="RST")
+    latch_at_rst = timing.value_at(t1, lat1, rr1)
 
     w2 = read_wrdata(os.path.join(d, "pass2.txt"))
-    t2 = w2["time"]
-    anode2, lat2 = need(w2, "v(anode)", "v(xd.lat)")
-    on2, d2 = timing.onset_to_quench(t2, lat2, anode2, vddh, after=rearm)
+    t = w2["time"]
+    anode, iav, q, rst, phb = need(w2, "v(anode)", "v(xd.iav)", "v(xfe.xch.q)",
+                                   "v(xfe.xch.rst)", "v(phb)")
+    b_times = timing.crossings(t, phb, 0.5, "rise", TPH1)
+    if len(b_times) < 2:
+        raise MeasureError("pass 2 fired fewer than two B photons: the sweep did not run")
+    worst_a, cases = 0.0, {"falling": [], "rearmed": []}
+    offsets, holdoffs = [], []
+    for k, tb in enumerate(b_times):
+        ta = TPH1 + k * PER
+        nxt = ta + PER
+        # the cycle starts re-armed: Q and RST low just before A
+        if timing.value_at(t, q, ta - 1e-9) > half or timing.value_at(t, rst, ta - 1e-9) > half:
+            raise MeasureError(f"cycle {k}: the channel is not re-armed before photon A "
+                               f"({ta * 1e9:.1f} ns): the cycle is too short")
+        ona, da = timing.onset_to_quench(t, iav, anode, vddh, after=ta - 1e-9, before=nxt)
+        worst_a = max(worst_a, da)
+        rr = timing.first_crossing(t, rst, half, "rise", ona, nxt, what="RST")
+        offsets.append(tb - rr)
+        b_on = timing.avalanche_onsets(t, iav, tb - 0.1e-9, nxt)
+        if not b_on:
+            continue  # B met an excess bias below zero (anode held at VDDH): no avalanche
+        onb = b_on[0]
+        _, db = timing.onset_to_quench(t, iav, anode, vddh, after=onb - 1e-12, before=nxt)
+        kind = "falling" if timing.value_at(t, q, onb) > half else "rearmed"
+        cases[kind].append((db, timing.avalanche_charge(t, iav, onb), tb - rr))
+        _, h = timing.holdoff(t, anode, vddh, after=onb, before=nxt)
+        holdoffs.append(h)
+    width = rf1 - rr1
+    if min(offsets) > DSW or max(offsets) < width + TAIL - DSW:
+        raise MeasureError(f"the sweep of B covers {min(offsets) * 1e9:.2f} to "
+                           f"{max(offsets) * 1e9:.2f} ns from RST rising, not 0 to "
+                           f"{(width + TAIL) * 1e9:.2f} ns")
+    steps = [b - a for a, b in zip(sorted(offsets), sorted(offsets)[1:])]
+    if max(steps) > DSW * 1.2:
+        raise MeasureError(f"the sweep's largest step is {max(steps) * 1e9:.3f} ns")
     post.emit("first_onset_to_quench_ns", d1 * 1e9)
-    post.emit("rearm_onset_to_quench_ns", d2 * 1e9)
-    post.emit("rearm_photon_after_reset_ns", (on2 - rearm) * 1e9)
     post.emit("latch_at_rst", latch_at_rst)
-    post.emit("onset_to_quench_ns", max(d1, d2) * 1e9)
+    post.emit("rst_width_ns", width * 1e9)
+    post.emit("sweep_points", len(b_times))
+    post.emit("sweep_span_ns", (max(offsets) - min(offsets)) * 1e9)
+    post.emit("cycle_a_onset_to_quench_ns", worst_a * 1e9)
+    worst = max(d1, worst_a)
+    for kind in ("falling", "rearmed"):
+        c = cases[kind]
+        post.emit(f"{kind}_photons", len(c))
+        if c:
+            dw, qw, ow = max(c)
+            post.emit(f"{kind}_onset_to_quench_ns", dw * 1e9)
+            post.emit(f"{kind}_worst_offset_ns", ow * 1e9)
+            post.emit(f"{kind}_charge_pc", max(x[1] for x in c) * 1e12)
+            worst = max(worst, dw)
+    if holdoffs:
+        post.emit("sweep_holdoff_error_pct",
+                  max(abs(h - 20e-9) for h in holdoffs) / 20e-9 * 100)
+    post.emit("onset_to_quench_ns", worst * 1e9)
 
 
 post.main(measure)

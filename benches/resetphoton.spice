@@ -4,15 +4,17 @@ Lecquen photon during reset (issue 4 case 1): each quench must give its own QOUT
 * below zero); the first one after the reset starts to pull the anode down fires, before Q can
 * fall. The post script counts quenches (anode rising through 90 % of VDDH) and QOUT pulses.
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param tph1=300n
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 IIB 0 ibias 10u
-VPD pd 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
-VS0 sel0 0 0
-VS1 sel1 0 0
+VPD pdi 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VS0 s0i 0 0
+VS1 s1i 0 0
+XDRV pdi s0i s1i pd sel0 sel1 vdd 0 lq_drive
 XFE anode ibias pd pd sel0 sel1 qout vdd vddh 0 lq_frontend
 CQOUT qout 0 50f
 XD anode ph passive 0 lq_spad vex={vddh-0.05}
@@ -25,6 +27,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20p 420n 0 50p
-wrdata resetphoton.txt v(anode) v(xd.lat) v(xfe.xch.rst) v(qout)
+wrdata resetphoton.txt v(anode) v(xd.iav) v(xfe.xch.rst) v(qout)
 .endc
 .end

@@ -16,8 +16,8 @@ def measure():
     vddh = post.param("vddh")
     w = read_wrdata(os.path.join(post.run_dir(), "resetphoton.txt"))
     t = w["time"]
-    anode, lat, rst, qout = need(w, "v(anode)", "v(xd.lat)", "v(xfe.xch.rst)", "v(qout)")
-    onsets = timing.crossings(t, lat, 0.5, "rise", TPH1 - 1e-9)
+    anode, iav, rst, qout = need(w, "v(anode)", "v(xd.iav)", "v(xfe.xch.rst)", "v(qout)")
+    onsets = timing.avalanche_onsets(t, iav, TPH1 - 1e-9)
     in_reset = [o for o in onsets if timing.value_at(t, rst, o) > 0.5 * vdd]
     if not in_reset:
         raise MeasureError("no photon fired while RST was high: the case was not exercised")

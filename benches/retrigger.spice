@@ -5,15 +5,17 @@ Lecquen retrigger: spurious quenches in the 1 us after reset with no photon, hol
 * DR1-DR4 figures: latch state when RST rises, RST-fall minus Q-fall, the pull-up/reset overlap
 * and the anode's peak after re-arm.
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param tph1=300n
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 IIB 0 ibias 10u
-VPD pd 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
-VS0 sel0 0 {vdd * (sel - 2 * floor(sel / 2))}
-VS1 sel1 0 {vdd * floor(sel / 2)}
+VPD pdi 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VS0 s0i 0 {vdd * (sel - 2 * floor(sel / 2))}
+VS1 s1i 0 {vdd * floor(sel / 2)}
+XDRV pdi s0i s1i pd sel0 sel1 vdd 0 lq_drive
 XFE anode ibias pd pd sel0 sel1 qout vdd vddh 0 lq_frontend
 CQOUT qout 0 50f
 XD anode ph passive 0 lq_spad vex={vddh-0.05}
@@ -24,6 +26,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20p 1420n 0 50p
-wrdata retrigger.txt v(anode) v(xd.lat) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.qen) v(xfe.xch.rstg) v(xfe.xch.xdrv.pug) v(qout)
+wrdata retrigger.txt v(anode) v(xd.lat) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.qen) v(xfe.xch.rstg) v(xfe.xch.xdrv.pug) v(qout)
 .endc
 .end

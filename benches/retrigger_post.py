@@ -18,10 +18,10 @@ def measure():
     vdd = post.param("vdd")
     w = read_wrdata(os.path.join(d, "retrigger.txt"))
     t = w["time"]
-    anode, lat, q, rst, qen, rstg, pug = need(
-        w, "v(anode)", "v(xd.lat)", "v(xfe.xch.q)", "v(xfe.xch.rst)", "v(xfe.xch.qen)",
+    anode, lat, iav, q, rst, qen, rstg, pug = need(
+        w, "v(anode)", "v(xd.lat)", "v(xd.iav)", "v(xfe.xch.q)", "v(xfe.xch.rst)", "v(xfe.xch.qen)",
         "v(xfe.xch.rstg)", "v(xfe.xch.xdrv.pug)")
-    r = timing.after_reset(t, lat, rst, q, qen, anode, vdd, vddh, TPH1 - 1e-9, WINDOW)
+    r = timing.after_reset(t, iav, rst, q, qen, anode, vdd, vddh, TPH1 - 1e-9, WINDOW)
     onset, rst_rise, rst_fall, end = r["onset"], r["rst_rise"], r["rst_fall"], r["end"]
     q_fall = timing.first_crossing(t, q, 0.5 * vdd, "fall", rst_rise, what="Q")
     # Overlap: the pull-up's gate below VDDH/2 (pull-up on) while RSTG is above VDDH/2.

@@ -8,10 +8,14 @@
 *   V_EX = VDDH - 50 mV (DR1: at V_EX equal to the rail the pull-up's drop would keep the excess a
 *   few mV above zero for ever and the avalanche would never stop);
 * - a photon (PHOTON above 0.5 V) sets the latch only while the excess bias V_EX - V_ANODE is above
-*   zero; the latch clears once the excess bias falls below zero.
-* The latch is its own node LAT (0 clear, 1 set), probed as v(x<instance>.lat). STUCK = 1 keeps the
-* latch set once fired (an avalanche held on, for the bench of DR3); it is a switch of the bench's
-* diode, never of the product.
+*   zero; the latch clears once the excess bias falls below zero. The latch has positive feedback,
+*   so that it always settles at 0 or 1: a photon that meets an excess bias of almost zero leaves
+*   it fully set or fully clear, never part-way (a part-set latch would pass part of the current).
+* The latch is its own node LAT (0 clear, 1 set), probed as v(x<instance>.lat); the avalanche
+* current is the node IAV in mA (1 V = 1 mA), probed as v(x<instance>.iav): the benches find and
+* count avalanches by this current, not by the latch. STUCK = 1 keeps the latch set once fired (an
+* avalanche held on, for the bench of DR3); it is a switch of the bench's diode, never of the
+* product.
 *
 * Ports: ANODE PHOTON PASSIVE VSS; parameters: vex (V_EX, volts), stuck (0 or 1).
 .subckt lq_spad ANODE PHOTON PASSIVE VSS vex=3.25 stuck=0
@@ -19,14 +23,21 @@ CJ ANODE VSS 2p
 RPASS ANODE PASSIVE 100k
 * Excess bias, as a node so the benches can save it.
 BEX EX VSS V = {vex} - v(ANODE, VSS)
-* Smooth steps (5 mV and 50 mV wide) keep the timestep control calm at the latch's edges.
-* set:   photon present and excess bias above zero, drives LAT towards 1 with a 0.1 ns time constant
-* clear: excess bias below zero, drives LAT towards 0 with a 0.1 ns time constant (not when stuck)
+* Latch, with a 0.1 ns time constant (1e-2 A into 1 pF). Smooth steps (50 mV wide on the photon,
+* 5 mV on the excess bias) keep the timestep control calm at its edges.
+* set:   photon present and excess bias above zero, drives LAT towards 1
+* clear: excess bias below zero, drives LAT towards 0 (not when stuck)
+* feedback: 3 LAT (1 - LAT) (2 LAT - 1) pushes LAT away from 1/2 towards 0 or 1; at a gain of 3
+*   a full set (or clear) still wins from any LAT, as 1 - 3x + 6x^2 and 6x^2 - 9x + 4 have no real
+*   root, and with neither present LAT settles at the nearer of 0 and 1.
 BLAT VSS LAT I = 1e-2 * ( 0.5*(1+tanh((v(PHOTON,VSS)-0.5)/0.05)) * 0.5*(1+tanh(v(EX,VSS)/0.005)) * (1 - v(LAT,VSS))
-+                 - (1-{stuck}) * 0.5*(1+tanh(-v(EX,VSS)/0.005)) * v(LAT,VSS) )
++                 - (1-{stuck}) * 0.5*(1+tanh(-v(EX,VSS)/0.005)) * v(LAT,VSS)
++                 + 3 * v(LAT,VSS) * (1 - v(LAT,VSS)) * (2*v(LAT,VSS) - 1) )
 CLAT LAT VSS 1p
 * A DC path for the latch node only (time constant 1 s, far longer than any bench).
 RLAT LAT VSS 1e12
-* Avalanche: (V_EX - V_ANODE) / 1 kohm while the latch is set; never reversed.
-BAV VSS ANODE I = v(LAT,VSS) * max(v(EX,VSS), 0) / 1k
+* Avalanche current, in mA on the node IAV: (V_EX - V_ANODE) / 1 kohm while the latch is set; never
+* reversed. BAV drives it into ANODE.
+BIAV IAV VSS V = v(LAT,VSS) * max(v(EX,VSS), 0)
+BAV VSS ANODE I = v(IAV,VSS) * 1e-3
 .ends lq_spad

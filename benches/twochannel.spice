@@ -4,16 +4,21 @@ Lecquen two channels on one bias (DR7, issue 4 case 3): the awake channel works 
 * with two channels drives it, so VREF stays while channel 2 is awake. The post script counts
 * channel 2's spurious quenches in the 1 us after its reset and prints VREF.
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
 .param tph1=300n
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 IIB 0 ibias 10u
-VPD1 pd1 0 {vdd}
-VPD2 pd2 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
-BPDALL pdall 0 V = v(pd1) * v(pd2) / {vdd}
-VS0 sel0 0 0
-VS1 sel1 0 0
+VPD1 pd1i 0 {vdd}
+VPD2 pd2i 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VS0 s0i 0 0
+VS1 s1i 0 0
+* the chip's logic: PD1 and the selects through lq_drive, PD2 through one more buf_2, and PDALL
+* as the AND of the two PDs (a kit and2_1)
+XDRV pd1i s0i s1i pd1 sel0 sel1 vdd 0 lq_drive
+XPD2 pd2i 0 0 vdd vdd pd2 sky130_fd_sc_hd__buf_2
+XPDALL pd1 pd2 0 0 vdd vdd pdall sky130_fd_sc_hd__and2_1
 XBIAS ibias pdall vbn vref vdd 0 lq_bias
 XCH1 anode1 vbn vref pd1 sel0 sel1 qout1 vdd vddh 0 lq_channel
 XCH2 anode2 vbn vref pd2 sel0 sel1 qout2 vdd vddh 0 lq_channel
@@ -30,6 +35,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20p 1420n 0 100p
-wrdata twochannel.txt v(anode2) v(xd2.lat) v(xch2.q) v(xch2.rst) v(xch2.qen) v(vref) v(qout1) v(anode1)
+wrdata twochannel.txt v(anode2) v(xd2.iav) v(xch2.q) v(xch2.rst) v(xch2.qen) v(vref) v(qout1) v(anode1)
 .endc
 .end

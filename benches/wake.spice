@@ -5,15 +5,17 @@ Lecquen wake: power-down release to the first valid quench
 * reset of pass 1 ends: prints its release-to-quench and the hold-off of that first quench, which
 * must be the full code-3 hold-off (the RC may not have run during the wake).
 .include $ROOT/benches/spad.spice
+.include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param train=1 tph2=1
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 IIB 0 ibias 10u
-VPD pd 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
-VS0 sel0 0 {vdd}
-VS1 sel1 0 {vdd}
+VPD pdi 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VS0 s0i 0 {vdd}
+VS1 s1i 0 {vdd}
+XDRV pdi s0i s1i pd sel0 sel1 vdd 0 lq_drive
 XFE anode ibias pd pd sel0 sel1 qout vdd vddh 0 lq_frontend
 CQOUT qout 0 50f
 XD anode ph passive 0 lq_spad vex={vddh-0.05}
@@ -26,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20p 600n 0 50p
-wrdata pass1.txt v(pd) v(anode) v(xd.lat) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv.pug)
+wrdata pass1.txt v(pd) v(anode) v(xd.iav) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv.pug)
 let half = v(vddh)[0] / 2
 meas tran twr when v(xfe.xch.rstg)=$&half fall=1 from=21n
 let tp2 = twr + 10n
@@ -34,6 +36,6 @@ alterparam train = 0
 alterparam tph2 = $&tp2
 reset
 tran 20p 600n 0 50p
-wrdata pass2.txt v(pd) v(anode) v(xd.lat) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst)
+wrdata pass2.txt v(pd) v(anode) v(xd.iav) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst)
 .endc
 .end

@@ -12,9 +12,9 @@ LIMIT_QUENCH = 4e-9     # a valid quench: onset to 90 % of VDDH within this
 ARMED_V = 0.1           # re-armed: the anode back below this after the quench
 
 
-def first_valid_quench(t, pd, anode, lat, qout, vdd, vddh):
+def first_valid_quench(t, pd, anode, iav, qout, vdd, vddh):
     release = timing.first_crossing(t, pd, 0.5 * vdd, "fall", what="PD")
-    for onset in timing.crossings(t, lat, 0.5, "rise", release):
+    for onset in timing.avalanche_onsets(t, iav, release):
         q90s = timing.crossings(t, anode, 0.9 * vddh, "rise", onset)
         if not q90s or q90s[0] - onset > LIMIT_QUENCH:
             continue
@@ -35,11 +35,11 @@ def measure():
     d = post.run_dir()
     vddh = post.param("vddh")
     vdd = post.param("vdd")
-    names = ("v(pd)", "v(anode)", "v(xd.lat)", "v(qout)")
+    names = ("v(pd)", "v(anode)", "v(xd.iav)", "v(qout)")
     w1 = read_wrdata(os.path.join(d, "pass1.txt"))
     t1 = w1["time"]
-    pd, anode, lat, qout = need(w1, *names)
-    rel, _, q90 = first_valid_quench(t1, pd, anode, lat, qout, vdd, vddh)
+    pd, anode, iav, qout = need(w1, *names)
+    rel, _, q90 = first_valid_quench(t1, pd, anode, iav, qout, vdd, vddh)
     # Invariant 4: no QOUT pulse from the release until the wake reset has ended (the reset
     # device let go: RSTG falling). A photon that fires after that is a real quench.
     rstg = need(w1, "v(xfe.xch.rstg)")[0]
@@ -54,8 +54,8 @@ def measure():
 
     w2 = read_wrdata(os.path.join(d, "pass2.txt"))
     t2 = w2["time"]
-    pd2, anode2, lat2, qout2 = need(w2, *names)
-    rel2, onset2, q902 = first_valid_quench(t2, pd2, anode2, lat2, qout2, vdd, vddh)
+    pd2, anode2, iav2, qout2 = need(w2, *names)
+    rel2, onset2, q902 = first_valid_quench(t2, pd2, anode2, iav2, qout2, vdd, vddh)
     post.emit("dr6_release_to_quench_ns", (q902 - rel2) * 1e9)
     if onset2 is None:
         # No quench to take a hold-off from: first_holdoff_* is not printed, so its row reads

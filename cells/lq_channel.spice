@@ -8,8 +8,20 @@
 * drains run beside it): 0.2 pF, as budgeted in architecture.md; dropped once the channel is drawn
 * and extracted.
 CWIRE ANODE VSS 0.2p
+* Hand estimates of the other nets between blocks (about 0.13 fF per um of minimum-width metal over
+* the substrate, fringe included), each dropped once the channel is drawn and extracted:
+* Q: comparator to lq_control, lq_holdoff and lq_oneshot, about 150 um
+CWQ Q VSS 20f
+* QENB_H and RST_H: shifters to lq_driver, about 60 um each
+CWQH QENB_H VSS 8f
+CWRH RST_H VSS 8f
+* RSTG: lq_driver to the reset device, about 40 um, wide
+CWRG RSTG VSS 10f
+* VREF: this channel's share of the line from lq_bias, about 100 um
+CWREF VREF VSS 15f
 XCMP ANODE VREF VBN PD Q VDD VSS lq_comparator
-XHLD Q SEL0 SEL1 PD WAKE RST VDD VSS lq_holdoff
+XHLD Q RSTB SEL0 SEL1 PD WAKE TRIP VDD VSS lq_holdoff
+XOS TRIP Q PD WAKE RST RSTB VDD VSS lq_oneshot
 XCTL Q RST PD PUOFF QEN QENB RSTR RSTRB QOUT WAKE VDD VSS lq_control
 * Both shifters are read at OUTB, whose falling edge is the fast one and which is 0 in the
 * shifter's power-up state (VDD absent: OUT = 1, OUTB = 0). The reset shifter takes its inputs

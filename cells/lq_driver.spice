@@ -46,6 +46,9 @@ XG2N GX ALLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 nf=4 ad=12.00 as=1
 * XPU: the tristate pull-up. Its data is always 1 (anode to VDDH), so the tristate reduces to one
 * switched pfet; a series enable device would double its width for no function. 200 um: anode to
 * 90 % of VDDH within 0.65 ns of QENB_H falling at ss_cold, 3.0 V, with the avalanche's help
+* PUG's wire to the pull-up's 20 fingers and the replica, about 100 um: a hand estimate, dropped
+* once this block is drawn and extracted
+CWPUG PUG VSS 15f
 XPU ANODE PUG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=50.00 as=50.80 pd=210.00 ps=230.16
 * pull-up sensed off: XSR is a 1/25 replica of XPU (same gate, same source); XSD, enabled only when
 * the pull-up is not asked (A2 high), pulls SN low once XSR, and so XPU, carries less than XSD can

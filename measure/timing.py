@@ -67,12 +67,55 @@ def count_edges(t, y, level, edge="rise", after=None, before=None):
     return len(crossings(t, y, level, edge, after, before))
 
 
-def onset_to_quench(t, latch, anode, rail, after=None, before=None):
-    """From avalanche onset (the latch rising through 0.5) to the anode at 90 % of the rail.
+# The diode bench model writes its avalanche current in mA on a node (1 V = 1 mA). An avalanche
+# starts when that current rises through I_ON: 1 uA, about 1/3000 of a full avalanche from a 3 V
+# excess bias through 1 kohm, and far above the numerical floor of a clear latch (below 1e-12 mA).
+# It counts as an avalanche only if its current then reaches I_FULL before falling back below
+# I_ON: a photon that meets an excess bias of almost zero can tip the model's latch part-way for
+# a moment (tens of uA) before it settles back at 0, and that is no avalanche.
+I_ON = 1e-3
+I_FULL = 0.5
+
+
+def avalanche_onsets(t, iav, after=None, before=None):
+    """Onsets of the avalanches in the window: the model's current (mA) rising through I_ON, for
+    each pulse of current that reaches I_FULL."""
+    t, iav = _check(t, iav)
+    ups = crossings(t, iav, I_ON, "rise", after, before)
+    downs = crossings(t, iav, I_ON, "fall", after)
+    out = []
+    for u in ups:
+        later = [x for x in downs if x > u]
+        end = later[0] if later else t[-1]
+        keep = (t >= u) & (t <= end)
+        if np.any(keep) and np.max(iav[keep]) >= I_FULL:
+            out.append(u)
+    return out
+
+
+def avalanche_charge(t, iav, onset):
+    """Charge (C) of the avalanche that starts at onset: its current (mA) integrated from the
+    onset until it falls back below I_ON (or to the end of the run)."""
+    t, iav = _check(t, iav)
+    ends = crossings(t, iav, I_ON, "fall", onset)
+    end = ends[0] if ends else float(t[-1])
+    keep = (t > onset) & (t < end)
+    tt = np.concatenate(([onset], t[keep], [end]))
+    yy = np.concatenate(([np.interp(onset, t, iav)], iav[keep], [np.interp(end, t, iav)]))
+    return float(np.trapezoid(yy, tt) * 1e-3)
+
+
+def onset_to_quench(t, iav, anode, rail, after=None, before=None):
+    """From avalanche onset (avalanche_onsets) to the anode at 90 % of the rail.
 
     Returns (onset time, delay) in seconds. rail is the quench rail (VDDH).
     """
-    onset = first_crossing(t, latch, 0.5, "rise", after, before, what="avalanche latch")
+    ons = avalanche_onsets(t, iav, after, before)
+    if not ons:
+        span = f" after {after:.4g} s" if after is not None else ""
+        span += f" before {before:.4g} s" if before is not None else ""
+        raise MeasureError(f"no avalanche (current through {I_ON} mA reaching {I_FULL} mA){span}")
+    onset = ons[0]
     q90 = first_crossing(t, anode, 0.9 * rail, "rise", onset, before, what="anode (90 % of rail)")
     return onset, q90 - onset
 
@@ -168,9 +211,9 @@ def peak(t, y, after=None, before=None):
     return float(np.max(y[keep]))
 
 
-def after_reset(t, latch, rst, q, qen, anode, vdd, vddh, after, window=1e-6):
-    """The retrigger count of DR5: after a photon (the latch rising past `after`), the reset that
-    ends its quench, then the rising edges of Q, of the quench enable QEN and of the anode
+def after_reset(t, iav, rst, q, qen, anode, vdd, vddh, after, window=1e-6):
+    """The retrigger count of DR5: after a photon (its avalanche current rising past `after`), the
+    reset that ends its quench, then the rising edges of Q, of the quench enable QEN and of the anode
     through VDDH/2 in the `window` after RST falls.
 
     Returns a dict: onset, rst_rise, rst_fall, end, q_edges, qen_edges, anode_edges, and
@@ -178,7 +221,10 @@ def after_reset(t, latch, rst, q, qen, anode, vdd, vddh, after, window=1e-6):
     and QEN).
     """
     half = 0.5 * vdd
-    onset = first_crossing(t, latch, 0.5, "rise", after, what="avalanche latch")
+    ons = avalanche_onsets(t, iav, after)
+    if not ons:
+        raise MeasureError(f"no avalanche after {after:.4g} s")
+    onset = ons[0]
     rst_rise = first_crossing(t, rst, half, "rise", onset, what="RST")
     rst_fall = first_crossing(t, rst, half, "fall", rst_rise, what="RST")
     end = rst_fall + window

@@ -74,20 +74,49 @@ def test_touching_level_is_not_a_crossing_pair():
 
 def test_onset_to_quench_known_delay():
     t = np.linspace(0, 20e-9, 20001)
-    latch = np.where(t >= 5e-9, 1.0, 0.0)
+    iav = np.where(t >= 5e-9, 3.0, 0.0)   # avalanche current, mA
     # anode: rises linearly from 7 ns to 8 ns up to 3.3 V
     anode = np.clip((t - 7e-9) / 1e-9, 0, 1) * 3.3
-    onset, d = timing.onset_to_quench(t, latch, anode, 3.3)
+    onset, d = timing.onset_to_quench(t, iav, anode, 3.3)
     assert onset == pytest.approx(5e-9, abs=2e-12)
     assert d == pytest.approx(2.9e-9, abs=3e-12)
 
 
 def test_onset_without_quench_raises():
     t = np.linspace(0, 20e-9, 2001)
-    latch = np.where(t >= 5e-9, 1.0, 0.0)
+    iav = np.where(t >= 5e-9, 2.6, 0.0)
     anode = np.full_like(t, 0.7)  # held by the reset against the avalanche: never reaches 90 %
     with pytest.raises(MeasureError, match="90 %"):
-        timing.onset_to_quench(t, latch, anode, 3.3)
+        timing.onset_to_quench(t, iav, anode, 3.3)
+
+
+def test_avalanche_onsets_and_charge():
+    # two avalanches: 2 mA for 1 ns from 5 ns, then one decaying as 3 mA exp(-t/2 ns) from 20 ns
+    t = np.linspace(0, 60e-9, 600001)
+    iav = np.where((t >= 5e-9) & (t < 6e-9), 2.0, 0.0)
+    late = t >= 20e-9
+    iav[late] = 3.0 * np.exp(-(t[late] - 20e-9) / 2e-9)
+    on = timing.avalanche_onsets(t, iav)
+    assert on == pytest.approx([5e-9, 20e-9], abs=2e-13)
+    assert timing.avalanche_charge(t, iav, on[0]) == pytest.approx(2e-12, rel=1e-3)
+    # the second ends when it falls below I_ON: 3 mA x 2 ns x (1 - I_ON / 3 mA)
+    assert timing.avalanche_charge(t, iav, on[1]) == pytest.approx(
+        6e-12 * (1 - timing.I_ON / 3.0), rel=1e-3)
+
+
+def test_partial_current_below_threshold_is_no_avalanche():
+    # a latch resting part-set with the excess bias at 0.5 mV passes 0.15 uA: below I_ON
+    t = np.linspace(0, 10e-9, 1001)
+    iav = np.full_like(t, 0.3 * 0.5e-3)
+    assert timing.avalanche_onsets(t, iav) == []
+
+
+def test_blip_that_never_reaches_full_current_is_no_avalanche():
+    # a latch tipped part-way for 0.3 ns: 53 uA at most, then back to 0; a real one follows
+    t = np.linspace(0, 10e-9, 10001)
+    iav = 0.053 * np.exp(-((t - 2e-9) / 0.1e-9) ** 2)
+    iav = np.where(t >= 6e-9, 2.8, iav)
+    assert timing.avalanche_onsets(t, iav) == pytest.approx([6e-9], abs=2e-12)
 
 
 def test_holdoff_known_width():
@@ -175,7 +204,7 @@ def test_read_raw_truncated_raises(tmp_path):
 def _cycle(t, loop):
     """A photon at 10 ns, quench to 40 ns, RST 40-45 ns; with loop, Q stays 1 and QEN and Q pulse
     again at 60 and 100 ns while the anode is held (a loop whose anode never falls)."""
-    lat = np.where((t >= 10e-9) & (t < 12e-9), 1.0, 0.0)
+    iav = np.where((t >= 10e-9) & (t < 12e-9), 3.0, 0.0)
     rst = np.where((t >= 40e-9) & (t < 45e-9), 1.8, 0.0)
     q = np.where((t >= 11e-9) & (t < 43e-9), 1.8, 0.0)
     qen = np.where((t >= 11e-9) & (t < 40e-9), 1.8, 0.0)
@@ -184,7 +213,7 @@ def _cycle(t, loop):
         for s in (60e-9, 100e-9):
             q = np.where((t >= s) & (t < s + 20e-9), 1.8, q)
             qen = np.where((t >= s) & (t < s + 20e-9), 1.8, qen)
-    return lat, rst, q, qen, anode
+    return iav, rst, q, qen, anode
 
 
 def test_after_reset_clean_and_loop():

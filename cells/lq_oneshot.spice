@@ -1,0 +1,104 @@
+* lq_oneshot: the reset one-shot of the Lecquen channel (1.8 V domain).
+*
+* Ports
+*   TRIP   in   end of the hold-off (lq_holdoff): sets the reset
+*   Q      in   comparator output
+*   PD     in   1 = power-down: RST held 0
+*   WAKE   in   1 = wake in progress (lq_control): as PD for this block
+*   RST    out  reset request, active high, to lq_control (about 20 fF)
+*   RSTB   out  its complement, to lq_holdoff (restores the RC node while 0)
+*   VDD, VSS    1.8 V supply, ground and substrate
+*
+* TRIP sets a reset-dominant latch; it is cleared by the first of QLD (Q has been 0 for about
+* 1.6 ns while RST is high: RST falls at least 1 ns after Q, DR4), TMX (RST has been high for
+* about 7 ns: RST is bounded when Q stays 1, DR3) and PD or WAKE. If Q is still 1 when RST falls,
+* lq_holdoff starts a fresh hold-off from its restored RC node.
+* Junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um on every device.
+
+.subckt lq_oneshot TRIP Q PD WAKE RST RSTB VDD VSS
+
+* ---- enable: PDWB = not (PD or WAKE), PDW = PD or WAKE
+XMENP1 en1  PD   VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMENP2 PDWB WAKE en1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* en1: about 18 fF; the PD pfet's channel charge pushed it 0.1 V over VDD at PD's edge
+XCEN  en1  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMENN1 PDWB PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMENN2 PDWB WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* PDW pfet 0.5 um: with 1 um its channel charge drove PDW 0.1 V over VDD at the end of a wake
+XMPWP  PDW  PDWB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMPWN  PDW  PDWB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ---- RST latch, reset-dominant: RSTN = NOR(TRIP, RSTI); RSTI = NOR(RSTN, CLR)
+XMLAP1 la1  TRIP VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLAP2 RSTN RSTI la1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RSTN: 32 fF; when the clear drops RSTI, XMLAP2 turning on pulled RSTN (held by no device) to
+* -0.23 V (ff_hot), -0.29 V (ss_cold); RSTI's own dip at set falls with it
+XCRN  RSTN VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMLAN1 RSTN TRIP VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLAN2 RSTN RSTI VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLBP1 lb1  CLR  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLBP2 RSTI RSTN lb1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lb1: 32 fF. CLR rising with RSTN already high (PD) leaves lb1 between two off pfets and drove it
+* to VDD + 0.41 V; the other order does the same every cycle (RSTN rises after CLR)
+XCLB  lb1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMLBN1 RSTI CLR  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLBN2 RSTI RSTN VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clear: CLRB = NOR(QLD, TMX, PDW); CLR = not CLRB
+XMCLP1 cl1  QLD  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCLP2 cl2  TMX  cl1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCLP3 CLRB PDW  cl2  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cl1: 32 fF; QLD and TMX can rise together (Q falls near the end of a 7 ns RST): VDD + 0.41 V
+* without it. Nfets 1 um (QLD, TMX) to pull the caps' charge down at the clear's start; PDW's
+* 1.5 um holds CLRB against the PDW pfet's channel charge at PD's edge (PDW is 1 in PD, so no
+* leakage); 32 fF on CLRB itself for the rest (CLRB reached VDD + 0.18 V)
+XCC1  cl1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMCLN1 CLRB QLD  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLN2 CLRB TMX  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLN3 CLRB PDW  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XCCB  CLRB VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* CLR pfet 0.5 um: CLRB rises fast off the caps and the 2 um pfet's channel charge drove CLR
+* 0.14 V over VDD
+XMCIP  CLR  CLRB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMCIN  CLR  CLRB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RSTB (internal complement) and the RST output buffer (drives lq_control, about 20 fF)
+XMRIP  RSTB RSTI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRIN  RSTB RSTI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RST pfet 3 um: RST's rising edge with 4 um pushed lq_control's rr2 0.1 V over VDD
+XMROP  RST  RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRON  RST  RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- QLD: "Q has been 0 for about 1.6 ns while RST is high" (RC of res_high_po and MIM, so
+* the 1 ns minimum of DR4 holds at ff; it starts only once Q has fallen, so it tracks the path)
+* QLA = NOR(Q, RSTB) charges QN through 20 kohm; QLAB discharges it at once.
+* RSTB at the rail, Q next to QLA: Q rises while RSTB is high (each photon) and with Q at the
+* rail that left qa1 between two off pfets (VDD + 0.38 V)
+XMQAP1 qa1  RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQAP2 QLA  Q     qa1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQAN1 QLA  Q     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMQAN2 QLA  RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* QLAB: pfet 0.5 um and 18 fF; QLA's fast rise drove QLAB 0.11 V over VDD
+XMQBP  QLAB QLA   VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMQBN  QLAB QLA   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCQB  QLAB VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRQ   QLA  QN    VSS sky130_fd_pr__res_high_po w=0.35 l=19
+XCQ   QN   VSS   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XMQD   QN   QLAB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQCP  QLDB QN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQCN  QLDB QN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* QLD pfet 0.5 um: with 1 um QLD overshot VDD by 0.10-0.12 V as it fell
+XMQEP  QLD  QLDB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMQEN  QLD  QLDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ---- TMX: "RST has been high for about 7 ns" (bounds RST when Q stays 1)
+* TMA = RST (own inverter) charges TN through 50 kohm; RSTB discharges it at once.
+XMTAP  TMA  RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTAN  TMA  RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRT   TMA  TN    VSS sky130_fd_pr__res_high_po w=0.35 l=49
+XCT   TN   VSS   sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15
+XMTD   TN   RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTCP  TMXB TN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTCN  TMXB TN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMTEP  TMX  TMXB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTEN  TMX  TMXB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+.ends lq_oneshot
