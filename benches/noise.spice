@@ -22,7 +22,7 @@ VDD vdd 0 {vdd}
 IB 0 ibias 10u
 VPD pd 0 0
 XB ibias pd vbn vref vdd 0 lq_bias
-XC anode vref vbn pd q vdd 0 lq_comparator
+XC anode vref vbn pd 0 q vdd 0 lq_comparator
 CQ q 0 30f
 
 * armed anode: 2 pF diode and the 100 kohm passive path to VSS through VN. VN is 0 V at the

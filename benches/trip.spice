@@ -14,7 +14,7 @@ VDD vdd 0 {vdd}
 IB 0 ibias 10u
 VPD pd 0 0
 XB ibias pd vbn vref vdd 0 lq_bias
-XC anode vref vbn pd q vdd 0 lq_comparator
+XC anode vref vbn pd 0 q vdd 0 lq_comparator
 * Q load: lq_control and lq_holdoff gates
 CQ q 0 30f
 * ramp windows: down 51 ns .. 35.051 us, flat 0.5 us, up 35.551 us .. 70.551 us

@@ -15,20 +15,21 @@ CWQ Q VSS 20f
 * QENB_H and RST_H: shifters to lq_driver, about 60 um each
 CWQH QENB_H VSS 8f
 CWRH RST_H VSS 8f
-* RSTG: lq_driver to the reset device, about 40 um, wide
+* RSTG and RSTS: lq_driver to the two reset devices, about 40 um each, wide
 CWRG RSTG VSS 10f
+CWRS RSTS VSS 10f
 * VREF: this channel's share of the line from lq_bias, about 100 um
 CWREF VREF VSS 15f
-XCMP ANODE VREF VBN PD Q VDD VSS lq_comparator
+XCMP ANODE VREF VBN PD PRE Q VDD VSS lq_comparator
 XHLD Q RSTB SEL0 SEL1 PD WAKE TRIP VDD VSS lq_holdoff
-XOS TRIP Q PD WAKE RST RSTB VDD VSS lq_oneshot
-XCTL Q RST PD PUOFF QEN QENB RSTR RSTRB QOUT WAKE VDD VSS lq_control
+XOS TRIP Q ABORT PD WAKE RST RSTB VDD VSS lq_oneshot
+XCTL Q RST PD PUOFF RLOW QEN QENB RSTR RSTRB QOUT WAKE ABORT PRE VDD VSS lq_control
 * Both shifters are read at OUTB, whose falling edge is the fast one and which is 0 in the
 * shifter's power-up state (VDD absent: OUT = 1, OUTB = 0). The reset shifter takes its inputs
 * swapped, so that its OUTB (= RST_H) is RSTR at VDDH level and comes up 0: reset off (DR12).
 * QEN_H and RSTB_H are not used.
 XLSQ QEN QENB QEN_H QENB_H VDDH VSS lq_level_shifter
 XLSR RSTRB RSTR RSTB_H RST_H VDDH VSS lq_level_shifter
-XDRV QENB_H RST_H ANODE RSTG PUOFF VDDH VDD VSS lq_driver
-XRES RSTG ANODE VSS lq_reset
+XDRV QENB_H RST_H ANODE RSTG RSTS PUOFF RLOW VDDH VDD VSS lq_driver
+XRES RSTS RSTG ANODE VSS lq_reset
 .ends lq_channel

@@ -17,7 +17,7 @@
 * INP (clamped anode), A/B (first-stage outputs; B high = tripped), OUT1 (second stage).
 * Supply current from VDD, armed (ANODE low): about 84 uA at tt (tail about 79 uA + bias leg 5 uA);
 * the second stage and the output inverter draw no static current in either state.
-.subckt lq_comparator ANODE VREF VBN PD Q VDD VSS
+.subckt lq_comparator ANODE VREF VBN PD PRE Q VDD VSS
 
 * PD inverter (slow edge is fine: PD is a mode pin); long L keeps its ff_hot leakage small
 XPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
@@ -68,6 +68,12 @@ XM3 A A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XM4 B B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5 A B VSS VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.5 ad=0.841 as=0.841 pd=6.38 ps=6.38
 XM6 B A VSS VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.5 ad=0.841 as=0.841 pd=6.38 ps=6.38
+
+* Preset (R9): PRE = 1 while the reset's strong pulse takes the anode down; XMPR pulls B to 0 V
+* against the whole tail current (about 80 uA into B while the anode is still high), so the first
+* stage sits in its "anode low" state (A high) and Q = 0, and on release decides from the anode as
+* it then is, without recovering from its tripped state. 2 um: B held near 0.1 V.
+XMPR B PRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Second stage to single end: B (0 V armed, about 0.9 V tripped) into an inverter skewed low
 * (strong short nfet, weak longer pfet, threshold near 0.5 V) so OUT1 falls early in B's rise;

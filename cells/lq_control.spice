@@ -35,7 +35,7 @@
 * (about 1e-12 A at l = 0.25), so every pfet is 0.25 um long except the QEN inverter's,
 * which is on in power-down.
 
-.subckt lq_control Q RST PD PUOFF QEN QENB RSTR RSTRB QOUT WAKE VDD VSS
+.subckt lq_control Q RST PD PUOFF RLOW QEN QENB RSTR RSTRB QOUT WAKE ABORT PRE VDD VSS
 
 * ---- PDB, RSTB (RSTB nfet 2 um: its falling edge starts QEN falling at the start of a reset)
 XMPBP PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,8 +118,9 @@ XMTCP TWDB TWN   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2
 XMTCN TWDB TWN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMTEP TWD  TWDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTEN TWD  TWDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* SETW = WRST and (QWD or TWD) = NOR(WRSTB, ENDB), ENDB = NOR(QWD, TWD)
-XMEDP1 ed1  QWD  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* SETW = WRST and (QWD or TWD or ABORT) = NOR(WRSTB, ENDB), ENDB = NOR(ABORT, QWD, TWD)
+XMEDP0 ed0  ABORT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEDP1 ed1  QWD  ed0 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEDP2 ENDB TWD  ed1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ed1 and ENDB 32 fF each: QWD and TWD can rise within 0.4 ns of each other at the end of a wake
 * reset (ed1 left between off pfets), and ENDB's fall under the on TWD pfet pulled TWD to -0.22 V
@@ -127,6 +128,7 @@ XCED  ed1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCEB  ENDB VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMEDN1 ENDB QWD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMEDN2 ENDB TWD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMEDN3 ENDB ABORT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMSWP1 sw1  WRSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSWP2 SETW ENDB sw1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSWN1 SETW WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -147,34 +149,90 @@ XMDBN2 WDONE WDONEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15
 XMWKP WAKE WDONE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWKN WAKE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- quench enable, the 0.2 ns path: QENB = AOI31 = not ((Q and RSTB and WRSTB) or HOLD),
-* one stage from Q; QEN = not QENB. The 3-stack nfets are 4 um so QENB falls in ~50 ps into
-* a shifter gate (10-20 fF) plus the QEN inverter. Pull-up (QEN falling at the start of a
-* reset, on the reset's path): RSTB pfet 6 um (Q, WRSTB 3 um) under a 14 um HOLD pfet at the
-* rail. The HOLD pfet sits at the rail so that its source and drain stay at VDD while QENB swings
-* (below QENB it pulled HOLD to -0.22 V at each quench); 14 um (10 before) to hold qe3, and
-* through the Q pfet QENB, nearer VDD when RST's end injects the RSTB pfet's channel charge
-* (QENB peaks 0.08 V over VDD in the stress bench).
+* ---- reset asked: REQB = OAI21 = not ((RST or WRST) and PDB); REQ = not REQB
+* PDB's nfet next to REQB: at PD, PDB falls with RST = WRST = 0, and at the bottom it left rr1 at
+* 0 V between off devices (-0.14 V); here rr1 sits at VDD - Vt then.
+XMRRN1 rr1  RST   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRRN2 rr1  WRST  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRRN3 REQB PDB   rr1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRRP1 rr2  RST   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRRP2 REQB WRST  rr2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRRP3 REQB PDB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRQP REQ  REQB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRQN REQ  REQB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- R9: an avalanche in the reset ends the reset. Each reset starts with a strong pulse that
+* takes the anode from VDDH to below trip-; lq_driver says when that pulse is over (RLOW). From the
+* pull-up sensed off (PUOFF) until then, PRE holds the comparator in its "anode low" state, so
+* that it does not have to recover from its tripped state; at RLOW it is released and decides
+* afresh. A weak device holds the anode from then on: without an avalanche at 0 V (Q stays 0),
+* with one above trip+ (Q rises). So ABORT = Q and TD, TD = "RLOW seen in this reset", drops the
+* reset request and asks for the pull-up at once (RSTRB and QENB below), under the driver's
+* interlock; and a photon later in the reset's tail does the same the moment its avalanche lifts
+* the anode past trip+.
+* TD = REQ and (RLOW or TD): a latch, set by RLOW, cleared when the reset is no longer asked, so
+* that the pull-up turning back on (RLOW and PUOFF falling) neither ends ABORT nor presets the
+* comparator again within the same reset.
+* the pair (RLOW, TD) next to TDB, REQ at the rail; ti1 is held at VDD by XMTIK while REQ = 0
+* (a stack node left floating between two off nfets is driven below 0 V by the edges, DR14)
+XMTIN2 TDB  RLOW  ti1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTIN3 TDB  TD    ti1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTIN1 ti1  REQ   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTIK  ti1  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTIP1 TDB  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTIP2 ti2  RLOW  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTIP3 TDB  TD    ti2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTTP TD   TDB   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTTN TD   TDB   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PRE = REQ and PUOFF and not TD: NAND3 (PREB) and an inverter into the comparator's preset switch
+XMPRN1 PREB PUOFF pr1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPRN2 pr1  TDB   pr2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPRN3 pr2  REQ   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPRP1 PREB PUOFF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPRP2 PREB TDB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPRP3 PREB REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPOP PRE  PREB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPON PRE  PREB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ABORTB = NAND(Q, TD), ABORT = not ABORTB (to lq_oneshot's clear and the wake reset's end)
+XMABN1 ABORTB Q  ab1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMABN2 ab1  TD    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ab1 held at VDD while TD = 0 (Q's every edge drove it below 0 V, DR14)
+XMABK  ab1  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMABP1 ABORTB Q  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMABP2 ABORTB TD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAOP ABORT ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAON ABORT ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ---- quench enable, the fast path: QENB = not ((Q and ((RSTB and WRSTB) or TD)) or HOLD), one
+* stage from Q; QEN = not QENB. nfets: Q next to QENB, then (RSTB in series with WRSTB) beside TD,
+* all 4 um so QENB falls in about 50 ps into a shifter gate plus the QEN inverter; HOLD 2 um.
+* pfets (QEN falling at the start of a reset, on the reset's path): the RSTB pfet 6 um beside Q
+* and WRSTB, over TD, under a 14 um HOLD pfet at the rail. The HOLD pfet sits at the rail so that
+* its source and drain stay at VDD while QENB swings (below QENB it pulled HOLD to -0.22 V at each
+* quench); 14 um to hold qe3, and through the Q pfet QENB, near VDD when RST's end injects the
+* RSTB pfet's channel charge.
 XMQNN1 QENB Q     qe1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNN2 qe1  RSTB  qe2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNN3 qe2  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQNN5 qe1  TD    VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNN4 QENB HOLD  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQNP1 QENB Q     qe3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMQNP2 QENB RSTB  qe3 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMQNP3 QENB WRSTB qe3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQNP2 QENB RSTB  qe4 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMQNP3 QENB WRSTB qe4 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQNP5 qe4  TD    qe3 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMQNP4 qe3  HOLD  VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMQIP QEN  QENB  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQIN QEN  QENB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- reset request: RSTRB = OAI21 = not ((RST or WRST) and PDB); RSTR = not RSTRB
-* PDB's nfet next to RSTRB: at PD, PDB falls with RST = WRST = 0, and at the bottom it left rr1 at
-* 0 V between off devices (-0.14 V); here rr1 sits at VDD - Vt then.
-XMRRN1 rr1  RST   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRRN2 rr1  WRST  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRRN3 RSTRB PDB  rr1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRRP1 rr2  RST   VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRRP2 RSTRB WRST rr2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRRP3 RSTRB PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- reset request to the driver: RSTRB = NAND(REQ, ABORTB) = not (REQ and not ABORT): ABORT
+* drops it at once, two stages from Q; RSTR = not RSTRB. RSTRB's rise is the reset shifter's fast
+* edge (its OUTB, RST_H, falls), so the end of a reset, aborted or not, is the fast edge.
+XMRSN1 RSTRB ABORTB rs1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSN2 rs1  REQ   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rs1 held at VDD while REQ = 0 (DR14)
+XMRSK  rs1  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRSP1 RSTRB ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRSP2 RSTRB REQ  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMRSP RSTR RSTRB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRSN RSTR RSTRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

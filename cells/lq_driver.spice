@@ -22,7 +22,7 @@
 * waits for the reset gate to fall; SA floats (holding high) only between R1B rising and RSTG rising.
 * Junction geometry (ad, as, pd, ps): 0.29 um end diffusions, 0.5 um shared inner stripes;
 * estimates until the layout is drawn.
-.subckt lq_driver QENB_H RST_H ANODE RSTG PUOFF VDDH VDD VSS
+.subckt lq_driver QENB_H RST_H ANODE RSTG RSTS PUOFF RLOW VDDH VDD VSS
 * pre-buffer: QENB_H -> A1 -> A2 -> WANT -> PUG, each stage about 3-4x the last; every stage is
 * skewed for the quench edge (A1 up, A2 down, WANT up, PUG down); the opposite (turn-off) edges
 * are slower but only delay the reset, which waits for the pull-up to be sensed off anyway
@@ -55,42 +55,69 @@ XPU ANODE PUG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=50.00 
 * sink: SN crosses VDDH/2 about 15 ps after PUG passes VDDH - |Vtp| (tt); SN high = pull-up on
 XSR SN PUG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSD SN A2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XSK holds SN low until PUG itself falls: between A2 falling and the pull-up turning on SN was
+* held by nothing, and PUG's fall, coupled through the replica's gate, drove it to -0.22 V (DR14)
+XSK SN PUG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * SNB = not SN (pull-up sensed off), plain inverter
 XSBP SNB SN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSBN SNB SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * R1 = NAND3(RST_H, A2, SNB): low only when the reset is asked, the pull-up is not asked and the
 * pull-up is sensed off; 4 um pfets make RSTG fall fast at the end of the reset
-XR1PA R1 RST_H VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1PA R1 RST_H VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
 XR1PB R1 A2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR1PC R1 SNB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR1NA R1 SNB RX1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR1NB RX1 A2 RX2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR1NC RX2 RST_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* RSTG = not R1, into lq_reset's 64 um gate (about 0.1 pF): 16 um up, 10 um down
-XRGP RSTG R1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.00 as=4.64 pd=17.00 ps=33.16
-XRGN RSTG R1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.50 as=2.90 pd=11.00 ps=21.16
+* RSTG = not R1, the weak reset device's gate (12 um, about 20 fF), the pulse's delay chain and
+* the replica XAR: 6 um each way
+XRGP RSTG R1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRGN RSTG R1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The strong device's pulse: RSTS = NOR(R1, DLY), DLY = RSTG delayed by two inverters. RSTS rises
+* with the reset's command (R1 falling) and falls once RSTG has risen and passed the chain: about
+* 0.5 ns wide, longer at the slow corner, as the anode's fall through the strong device is.
+XDBP DB RSTG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDBN DB RSTG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDLP DLY DB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDLN DLY DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NOR into the strong device's 48 um gate (about 0.1 pF): series pfets 32 um each (DLY at the rail,
+* R1 next to RSTS), nfets 8 um
+XSSP1 ss1 DLY VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=6 ad=12.00 as=12.64 pd=52.00 ps=68.16
+XSSP2 RSTS R1 ss1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=6 ad=12.00 as=12.64 pd=52.00 ps=68.16
+XSSN1 RSTS R1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.00 as=4.64 pd=17.00 ps=33.16
+XSSN2 RSTS DLY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.00 as=4.64 pd=17.00 ps=33.16
+* RLOW: the strong pulse is over and the weak device holds (DB = not DLY low), brought to 1.8 V
+* logic for lq_control (R9) by the same level-down as PUOFF's: thick nfet XLD (gate VDD), keeper
+* XLK, thin inverter. RLOW's rise (DB falling, the fast edge) releases the comparator's preset.
+XLD  DB  VDD DBL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLK  DBL RLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLRP RLOW DBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLRN RLOW DBL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * R1B = not R1, a small copy of RSTG's command that enables the ALLOW sense without RSTG's delay
-XRBP R1B R1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBN R1B R1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRBP R1B R1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBN R1B R1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset gate sensed low: XAR is a replica of the reset device's gate (gate RSTG); XAU, enabled only
 * when the reset is not commanded (R1B low), pulls SA high once RSTG is below XAR's threshold;
 * XAU is weak (0.42/1) so that XAR wins while RSTG is still above about its threshold
-XAR SA RSTG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XAU SA R1B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAR SA RSTG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* XAR2: the same replica on the strong device's gate, so SA rises only once both gates are low
+XAR2 SA RSTS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XAU SA R1B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * SA -> SAB -> ALLOW: SAB's inverter has a low threshold (strong nfet) so ALLOW rises only once SA
 * is well up; the second stage drives the NAND's 48 um nfet
-XA1P SAB SA VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XA1N SAB SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA2P ALLOW SAB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA2N ALLOW SAB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PUOFF: SN (0/VDDH) into a thick-oxide inverter powered from VDD, whose output swings 0/VDD
-* (the pfet's gate may see VDDH: thick oxide); two more thick inverters at VDD buffer it for the
-* control's gates (tens of fF). Thick devices throughout: no 1.8 V device here (DR14), and the
-* thin-oxide buffers first tried leaked about 55 nA at ff_hot
-XO1P PO1 SN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO1N PO1 SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XO2P PO2 PO1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO2N PO2 PO1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XO3P PUOFF PO2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XO3N PUOFF PO2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA1P SAB SA VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA1N SAB SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XA2P ALLOW SAB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XA2N ALLOW SAB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PUOFF: the pull-up sensed off, as 1.8 V logic. Level-down by a thick nfet with its gate at VDD
+* (XO1): PO1 follows SN from 0 V up to VDD - Vt, the keeper XOK then lifts it to VDD and the
+* thick nfet shuts, so PO1 stays within the rails whatever SN (0/VDDH) does; a thin inverter
+* makes PUOFF. Thick-oxide inverters at VDD, tried first, left their outputs 0.2-0.4 V past the
+* rails by gate-drain coupling, with 1.8 V gates behind them (DR14). PUOFF's rise (SN falling:
+* the nfet pulls PO1 down against the 0.42/0.5 keeper) is the fast edge; it starts the
+* comparator's preset (R9).
+XO1  SN  VDD PO1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOK  PO1 PUOFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XO3P PUOFF PO1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XO3N PUOFF PO1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lq_driver

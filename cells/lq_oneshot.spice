@@ -15,7 +15,7 @@
 * lq_holdoff starts a fresh hold-off from its restored RC node.
 * Junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um on every device.
 
-.subckt lq_oneshot TRIP Q PD WAKE RST RSTB VDD VSS
+.subckt lq_oneshot TRIP Q ABORT PD WAKE RST RSTB VDD VSS
 
 * ---- enable: PDWB = not (PD or WAKE), PDW = PD or WAKE
 XMENP1 en1  PD   VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,8 +43,9 @@ XMLBP2 RSTI RSTN lb1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 XCLB  lb1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMLBN1 RSTI CLR  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLBN2 RSTI RSTN VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* clear: CLRB = NOR(QLD, TMX, PDW); CLR = not CLRB
-XMCLP1 cl1  QLD  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clear: CLRB = NOR(ABORT, QLD, TMX, PDW); CLR = not CLRB
+XMCLP0 cl0  ABORT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCLP1 cl1  QLD  cl0  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCLP2 cl2  TMX  cl1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCLP3 CLRB PDW  cl2  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cl1: 32 fF; QLD and TMX can rise together (Q falls near the end of a 7 ns RST): VDD + 0.41 V
@@ -55,6 +56,7 @@ XCC1  cl1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMCLN1 CLRB QLD  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLN2 CLRB TMX  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLN3 CLRB PDW  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMCLN4 CLRB ABORT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCCB  CLRB VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * CLR pfet 0.5 um: CLRB rises fast off the caps and the 2 um pfet's channel charge drove CLR
 * 0.14 V over VDD
@@ -74,6 +76,8 @@ XMRON  RST  RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * rail that left qa1 between two off pfets (VDD + 0.38 V)
 XMQAP1 qa1  RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQAP2 QLA  Q     qa1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* qa1 held at 0 V while RSTB = 1 (Q's rise with RSTB high drove it 0.27 V over VDD, DR14)
+XMQAK  qa1  RSTB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQAN1 QLA  Q     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMQAN2 QLA  RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * QLAB: pfet 0.5 um and 18 fF; QLA's fast rise drove QLAB 0.11 V over VDD

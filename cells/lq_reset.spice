@@ -1,14 +1,24 @@
-* lq_reset: the reset device; one thick-oxide nfet from ANODE to VSS, its gate RSTG at VDDH level
-* (0 or VDDH, driven only by lq_driver's interlock).
-* 64 um: about 35 ohm on at VDDH gate drive, so the anode falls from VDDH to below trip- (0.18 V) in
-* about 0.5 ns from RSTG's 50 % point into 2.2 pF (budget 1.5 ns at ss_cold), and an avalanche held
-* on through the reset (1 kohm from V_EX) leaves the anode near 0.1 V, clearly below trip-, so the
-* comparator clears and the avalanche trips it again once the reset lets go. Its gate (about
-* 0.1 pF, hand estimate) is what the driver's RSTG stage is sized for; its drain adds to the
-* anode's capacitance, and its overlap capacitance gives the negative kick (a few tens of mV) when
-* RSTG falls.
+* lq_reset: the reset devices of the Lecquen channel, two thick-oxide nfets from ANODE to VSS.
+*
+* Ports
+*   RSTS   in   0/VDDH  gate of the strong device: a pulse of about 0.5 ns at the start of each
+*                       reset (lq_driver), which takes the anode from VDDH to below trip-
+*   RSTG   in   0/VDDH  gate of the weak device: on for the whole reset, it holds the anode at 0 V
+*   ANODE  io           the SPAD anode
+*   VSS                 ground and substrate
+*
+* The weak device alone is what an avalanche meets after the pulse: against the avalanche's
+* 1 kohm from V_EX it leaves the anode at 0.42-0.6 V, above trip+ (about 0.25 V at most), so a
+* photon that fires in the reset keeps or makes Q = 1, which ends the reset at once (R9, lq_control);
+* without an avalanche it holds the anode at 0 V. Both gates are driven only under lq_driver's
+* interlock (DR2).
 * Junction geometry (ad, as, pd, ps): 0.29 um end diffusions, 0.5 um shared inner stripes;
 * estimates until the layout is drawn.
-.subckt lq_reset RSTG ANODE VSS
-XMR ANODE RSTG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=16.00 as=16.64 pd=68.00 ps=84.16
+.subckt lq_reset RSTS RSTG ANODE VSS
+* strong: 48 um, about 45 ohm on at VDDH gate drive; with an avalanche on it still holds the anode
+* near 0.13 V, and it brings the anode from VDDH to below trip- within its pulse
+XMRS ANODE RSTS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 nf=12 ad=24.00 as=24.64 pd=100.00 ps=116.16
+* weak: 12 um, about 200 ohm on: avalanche equilibrium 0.58 V at ss_cold, 3.0 V (0.65 V at ff_hot,
+* 70 C), far above trip+; a re-armed anode stays within a few mV of 0 V
+XMRW ANODE RSTG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=3.00 as=3.48 pd=13.00 ps=25.16
 .ends lq_reset
