@@ -28,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20p 600n 0 50p
-wrdata pass1.txt v(pd) v(anode) v(xd.iav) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv.pug)
+wrdata pass1.txt v(pd) v(anode) v(xd.iav) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv.pug) v(xfe.xch.abort)
 let half = v(vddh)[0] / 2
 meas tran twr when v(xfe.xch.rstg)=$&half fall=1 from=21n
 let tp2 = twr + 10n

@@ -40,10 +40,15 @@ def measure():
     t1 = w1["time"]
     pd, anode, iav, qout = need(w1, *names)
     rel, _, q90 = first_valid_quench(t1, pd, anode, iav, qout, vdd, vddh)
-    # Invariant 4: no QOUT pulse from the release until the wake reset has ended (the reset
-    # device let go: RSTG falling). A photon that fires after that is a real quench.
-    rstg = need(w1, "v(xfe.xch.rstg)")[0]
+    # Invariant 4: no QOUT pulse from the release until the wake reset has ended: the reset
+    # device let go (RSTG falling), or an avalanche ended it (R9: lq_control's ABORT rising, which
+    # drops the reset and lets QOUT through about 0.5 ns before RSTG has fallen). A photon that
+    # fires after that is a real quench with its own QOUT pulse.
+    rstg, abort = need(w1, "v(xfe.xch.rstg)", "v(xfe.xch.abort)")
     wake_end = timing.first_crossing(t1, rstg, 0.5 * vddh, "fall", rel, what="RSTG (wake reset)")
+    aborts = timing.crossings(t1, abort, 0.5 * vdd, "rise", rel, wake_end)
+    if aborts:
+        wake_end = aborts[0]
     post.emit("qout_pulses_during_wake", timing.count_edges(t1, qout, 0.5 * vdd, "rise", rel,
                                                             wake_end))
     # DR2 at the wake reset: time the pull-up is on (its gate below VDDH/2) while RSTG is up.

@@ -182,7 +182,7 @@ XMTIK  ti1  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 
 XMTIP1 TDB  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIP2 ti2  RLOW  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIP3 TDB  TD    ti2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTTP TD   TDB   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTTP TD   TDB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTTN TD   TDB   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PRE = REQ and PUOFF and not TD: NAND3 (PREB) and an inverter into the comparator's preset switch
 XMPRN1 PREB PUOFF pr1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -198,28 +198,31 @@ XMABN1 ABORTB Q  ab1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMABN2 ab1  TD    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ab1 held at VDD while TD = 0 (Q's every edge drove it below 0 V, DR14)
 XMABK  ab1  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMABP1 ABORTB Q  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMABP2 ABORTB TD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMABP1 ABORTB Q  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMABP2 ABORTB TD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAOP ABORT ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAON ABORT ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* ---- quench enable, the fast path: QENB = not ((Q and ((RSTB and WRSTB) or TD)) or HOLD), one
-* stage from Q; QEN = not QENB. nfets: Q next to QENB, then (RSTB in series with WRSTB) beside TD,
-* all 4 um so QENB falls in about 50 ps into a shifter gate plus the QEN inverter; HOLD 2 um.
-* pfets (QEN falling at the start of a reset, on the reset's path): the RSTB pfet 6 um beside Q
-* and WRSTB, over TD, under a 14 um HOLD pfet at the rail. The HOLD pfet sits at the rail so that
-* its source and drain stay at VDD while QENB swings (below QENB it pulled HOLD to -0.22 V at each
-* quench); 14 um to hold qe3, and through the Q pfet QENB, near VDD when RST's end injects the
-* RSTB pfet's channel charge.
+* ---- quench enable, the fast path: QENB = not ((Q and Y) or HOLD), one stage from Q; QEN = not
+* QENB. Y = (RSTB and WRSTB) or TD is made apart (YB, an AOI21, then an inverter): its inputs move
+* only at a reset's ends, so that its stack nodes do not sit on Q's fast gate, where, as one
+* AOI with Q, an internal pfet node was left floating at each reset's end and driven 0.35 V over
+* VDD (DR14). nfets 4 um so QENB falls in about 50 ps into a shifter gate plus the QEN inverter;
+* HOLD 2 um. The HOLD pfet (14 um) sits at the rail so that its source and drain stay at VDD while
+* QENB swings (below QENB it pulled HOLD to -0.22 V at each quench).
+XMYN1 YB   RSTB  ya1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMYN2 ya1  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMYN3 YB   TD    VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMYP1 ya2  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMYP2 YB   RSTB  ya2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMYP3 YB   WRSTB ya2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMYIP Y    YB    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMYIN Y    YB    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQNN1 QENB Q     qe1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQNN2 qe1  RSTB  qe2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQNN3 qe2  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQNN5 qe1  TD    VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQNN2 qe1  Y     VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNN4 QENB HOLD  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQNP1 QENB Q     qe3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMQNP2 QENB RSTB  qe4 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMQNP3 QENB WRSTB qe4 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMQNP5 qe4  TD    qe3 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMQNP2 QENB Y     qe3 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMQNP4 qe3  HOLD  VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMQIP QEN  QENB  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQIN QEN  QENB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -227,10 +230,12 @@ XMQIN QEN  QENB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * ---- reset request to the driver: RSTRB = NAND(REQ, ABORTB) = not (REQ and not ABORT): ABORT
 * drops it at once, two stages from Q; RSTR = not RSTRB. RSTRB's rise is the reset shifter's fast
 * edge (its OUTB, RST_H, falls), so the end of a reset, aborted or not, is the fast edge.
-XMRSN1 RSTRB ABORTB rs1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRSN2 rs1  REQ   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rs1 held at VDD while REQ = 0 (DR14)
-XMRSK  rs1  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ABORTB (1 but during an abort) at the rail, so that rs1 sits at 0 V nearly always; XMRSK holds
+* it at VDD during an abort (REQ next to RSTRB left it floating at every reset and its edges drove
+* it 0.13 V over VDD, DR14)
+XMRSN1 RSTRB REQ  rs1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSN2 rs1  ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSK  rs1  ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRSP1 RSTRB ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMRSP2 RSTRB REQ  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMRSP RSTR RSTRB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
