@@ -1,22 +1,32 @@
-"""Post script of the noise bench: the false-trigger rate of trip+ as a Rice crossing-rate estimate.
+"""Post script of the noise bench: trip margin in sigmas and the false-trigger rate of trip+, a Rice
+crossing-rate estimate from .noise.
 
-Reads, from the run folder, the .noise spectra (noise_spec.txt), the AC transfer across the sense
-clamp (clamp_ac.txt) and the slow rising ramp (trip_tran.txt) that benches/noise.spice writes.
+Reads, from the run folder, what benches/noise.spice writes: the armed point's .noise spectra
+(noise_armed.raw), the AC transfer across the sense clamp (clamp_ac.txt), the slow rising ramp
+(trip_tran.txt), and at the trip point its operating point (trip_op.txt), .noise spectra
+(noise_trip.raw) and AC gain (trip_ac.txt).
 
-1. Spectrum of the compared voltage v(xc.inp) - v(vref), in V^2/Hz: ngspice's total, less the sense
-   clamp's own contribution (the kit gives a fully-on nfet_g5v0d10v5 a thermal noise below 4kT/Ron),
-   plus that of a resistor of the clamp's on-resistance across the same two nodes: 4kT*gds*|H|^2,
-   with gds = 1/|Z| at the lowest frequency and H the transfer of a unit current injected there.
-2. Weighted by the comparator's bandwidth: a second-order roll-off at FC (first-stage regeneration;
-   the comparator's rising delay is about 0.65 ns at tt), so the spectral moments converge.
-3. Rice: rate of upward crossings of u = trip+ - rest level by a zero-mean Gaussian process,
-   nu = sqrt(m2/m0) * exp(-u^2 / (2 m0)), m0 = int S df, m2 = int f^2 S df.
+1. Armed part, in V^2/Hz at the compared voltage v(xc.inp) - v(vref): ngspice's total, less the
+   sense clamp's own contribution (the kit gives a fully-on nfet_g5v0d10v5 a thermal noise below
+   4kT/Ron), plus that of a resistor of the clamp's on-resistance across the same two nodes:
+   4kT*gds*|H|^2, with gds = 1/|Z| at the lowest frequency and H the transfer of a unit current
+   injected there; less the comparator's other devices (part 2 holds them).
+2. Comparator part: at the trip point (the anode 3 mV below trip+ at DC, on the armed branch),
+   the output noise of every comparator device but the clamp at the first stage's differential
+   output v(xc.b) - v(xc.a), divided by |G|^2, G the AC gain from the anode to that output at the
+   same point: the comparator's own noise referred to its input (the anode).
+3. Both weighted by the comparator's bandwidth, a second-order roll-off at FC (first-stage
+   regeneration; the comparator's rising delay is about 0.65 ns at tt), so the spectral moments
+   converge; integrated over the decks' grid, 1 Hz to 100 GHz.
+4. Rice: rate of upward crossings of u = trip+ - rest level by a zero-mean Gaussian process,
+   nu = sqrt(m2/m0) * exp(-u^2 / (2 m0)), m0 = int S df, m2 = int f^2 S df, S the sum of both parts.
 The exponent is large: the rate is printed as computed (it underflows to 0 in double precision when
 u is many sigma), and its base-10 logarithm beside it.
 """
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -24,54 +34,106 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import post  # noqa: E402
-from measure.wave import MeasureError, read_wrdata, need  # noqa: E402
+from measure.wave import MeasureError, read_raw, read_wrdata, need  # noqa: E402
 
 K_B = 1.380649e-23
 FC = 1.0 / (2 * math.pi * 0.65e-9)   # comparator bandwidth used as the noise weight, Hz
 T_RAMP = 2.5e-6                      # start of the rising ramp in the deck (rest level just before)
+CLAMP = "onoise.m.xc.xcl.msky130_fd_pr__nfet_g5v0d10v5"
+# the comparator's devices (instance XC of the decks) in ngspice's per-device noise vectors
+COMPARATOR = re.compile(r"^onoise(\.m|_r|\.r|_)?\.?xc\.")
 
 
 def trapz(y, x):
     return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
 
 
-def measure():
-    d = post.run_dir()
-    temp_k = post.param("temp") + 273.15
+def device_totals(spectra, pattern):
+    """Names of the per-device noise spectra that match pattern, one a device: ngspice also writes
+    each device's parts (NAME.id, NAME.1overf, NAME_thermal, ...) under names that extend the
+    device's own, and those are left out."""
+    names = [n for n in spectra if n.startswith("onoise") and n != "onoise_spectrum"
+             and pattern.match(n)]
+    return [n for n in names
+            if not any(m != n and (n.startswith(m + ".") or n.startswith(m + "_")) for m in names)]
 
-    sp = read_wrdata(os.path.join(d, "noise_spec.txt"))
+
+def finite(name, v):
+    if not np.all(np.isfinite(v)):
+        raise MeasureError(f"noise spectrum of {name} is not finite (nan or inf)")
+    return v
+
+
+def armed_part(d, temp_k):
+    """Spectrum of the compared voltage at the armed point, clamp as a resistor, comparator's
+    other devices left out; returns (frequency, spectrum, clamp on-resistance)."""
+    sp = read_raw(os.path.join(d, "noise_armed.raw"))
     f = sp.get("frequency")
     if f is None:
-        raise MeasureError("noise_spec.txt: no frequency column")
-    tot, clamp, rpass, rbody = need(sp, "onoise_spectrum",
-                                    "onoise.m.xc.xcl.msky130_fd_pr__nfet_g5v0d10v5",
-                                    "onoise_rpass", "onoise_r.xb.xr.rbody")
+        raise MeasureError("noise_armed.raw: no frequency vector")
+    tot, clamp, rpass, rbody = need(sp, "onoise_spectrum", CLAMP, "onoise_rpass",
+                                    "onoise_r.xb.xr.rbody")
     for name, v in (("total", tot), ("clamp", clamp), ("100 kohm path", rpass),
                     ("VREF res_high_po", rbody)):
-        if not np.all(np.isfinite(v)):
-            raise MeasureError(f"noise spectrum of {name} is not finite (nan or inf)")
+        finite(name, v)
     # resistors must make noise (known trap): both must show a thermal floor
     if not (np.max(rpass) > 0 and np.max(rbody) > 0):
         raise MeasureError("a resistor makes no noise in .noise (100 kohm path or VREF res_high_po)")
+    comp = [n for n in device_totals(sp, COMPARATOR) if n != CLAMP]
+    if not comp:
+        raise MeasureError("noise_armed.raw holds no comparator device's noise")
+    s_comp = sum(finite(n, sp[n]) ** 2 for n in comp)
 
     ac = read_wrdata(os.path.join(d, "clamp_ac.txt"))
     fa = ac.get("frequency")
     hcl, zcl = need(ac, "hcl", "zcl")
     if fa is None or len(fa) != len(f) or not np.allclose(fa, f, rtol=1e-6):
-        raise MeasureError("clamp_ac.txt and noise_spec.txt have different frequency grids")
+        raise MeasureError("clamp_ac.txt and noise_armed.raw have different frequency grids")
     gds = 1.0 / zcl[0]
     s_res = 4 * K_B * temp_k * gds * hcl ** 2
-    s = tot ** 2 - clamp ** 2 + s_res
+    s = tot ** 2 - clamp ** 2 - s_comp + s_res
     if np.min(s) < 0:
-        raise MeasureError("spectrum with the clamp replaced is negative somewhere")
+        raise MeasureError("armed spectrum with the clamp replaced is negative somewhere")
+    return f, s, 1.0 / gds
 
-    w = 1.0 / (1.0 + (f / FC) ** 4)
-    m0 = trapz(s * w, f)
-    m2 = trapz(f ** 2 * s * w, f)
-    if not (m0 > 0 and m2 > 0):
-        raise MeasureError("integrated noise is not positive")
-    sigma = math.sqrt(m0)
 
+def comparator_part(d, f, vdd):
+    """The comparator's own noise (every device of XC but the clamp) at the trip point, referred
+    to the anode by the first stage's gain; returns (spectrum, low-frequency gain, anode)."""
+    op = read_wrdata(os.path.join(d, "trip_op.txt"))
+    van, va, vb, vq = (float(x[0]) for x in need(op, "v(anode)", "v(xc.a)", "v(xc.b)", "v(q)"))
+    if not (vq < 0.5 * vdd and vb < va):
+        raise MeasureError(f"the trip-point operating point is not on the armed branch "
+                           f"(anode {van:.4g} V, A {va:.4g} V, B {vb:.4g} V, Q {vq:.4g} V)")
+    sp = read_raw(os.path.join(d, "noise_trip.raw"))
+    ft = sp.get("frequency")
+    if ft is None or len(ft) != len(f) or not np.allclose(ft, f, rtol=1e-6):
+        raise MeasureError("noise_trip.raw and noise_armed.raw have different frequency grids")
+    tot, inp = need(sp, "onoise_spectrum", "inoise_spectrum")
+    comp = [n for n in device_totals(sp, COMPARATOR) if n != CLAMP]
+    if not comp:
+        raise MeasureError("noise_trip.raw holds no comparator device's noise")
+    s_out = sum(finite(n, sp[n]) ** 2 for n in comp)
+
+    ac = read_wrdata(os.path.join(d, "trip_ac.txt"))
+    fa = ac.get("frequency")
+    gan, gba = need(ac, "gan", "gba")
+    if fa is None or len(fa) != len(f) or not np.allclose(fa, f, rtol=1e-6):
+        raise MeasureError("trip_ac.txt and noise_trip.raw have different frequency grids")
+    # the AC pass must stand at the operating point of the .noise pass: its gain from VN to the
+    # output equals .noise's (output noise over input-referred noise)
+    h_noise = finite("total", tot) / finite("input-referred", inp)
+    if not np.allclose(h_noise, gba, rtol=1e-2):
+        raise MeasureError("the AC pass and the .noise pass at the trip point disagree on the gain "
+                           "(different operating points)")
+    g2 = (gba / gan) ** 2
+    if not (np.all(np.isfinite(g2)) and np.all(g2 > 0)):
+        raise MeasureError("the gain from the anode to the first stage's output is not positive")
+    return s_out / g2, math.sqrt(g2[0]), van
+
+
+def trip_on_ramp(d):
+    """(trip+, rest level) from the slow rising ramp of the transient."""
     tr = read_wrdata(os.path.join(d, "trip_tran.txt"))
     t = tr["time"]
     van, q, vdd = need(tr, "v(anode)", "v(q)", "v(vdd)")
@@ -85,19 +147,42 @@ def measure():
         raise MeasureError("Q never rises through vdd/2 on the ramp: no trip+")
     k = i0 + up[0]
     a = (half - q[k]) / (q[k + 1] - q[k])
-    vtrip = float(van[k] + a * (van[k + 1] - van[k]))
-    u = vtrip - rest
+    return float(van[k] + a * (van[k + 1] - van[k])), rest
 
+
+def measure():
+    d = post.run_dir()
+    temp_k = post.param("temp") + 273.15
+    vdd = post.param("vdd")
+
+    f, s_armed, ron = armed_part(d, temp_k)
+    s_comp, gain0, v_op = comparator_part(d, f, vdd)
+    w = 1.0 / (1.0 + (f / FC) ** 4)
+    m0_armed = trapz(s_armed * w, f)
+    m0_comp = trapz(s_comp * w, f)
+    m0 = m0_armed + m0_comp
+    m2 = trapz(f ** 2 * (s_armed + s_comp) * w, f)
+    if not (m0_armed > 0 and m0_comp > 0 and m2 > 0):
+        raise MeasureError("integrated noise is not positive")
+    sigma = math.sqrt(m0)
+
+    vtrip, rest = trip_on_ramp(d)
+    u = vtrip - rest
     log10_rate = math.log10(math.sqrt(m2 / m0)) - (u * u / (2 * m0)) / math.log(10)
     rate = 10.0 ** log10_rate if log10_rate > -300 else 0.0
 
+    post.emit("noise_armed_uv", math.sqrt(m0_armed) * 1e6)
+    post.emit("noise_comparator_uv", math.sqrt(m0_comp) * 1e6)
     post.emit("noise_rms_uv", sigma * 1e6)
-    post.emit("clamp_ron_ohm", 1.0 / gds)
+    post.emit("stage_gain_at_trip", gain0)
+    post.emit("trip_point_anode_mv", v_op * 1e3)
+    post.emit("clamp_ron_ohm", ron)
     post.emit("trip_margin_mv", u * 1e3)
     post.emit("trip_margin_sigma", u / sigma)
     post.emit("false_trigger_log10_hz", log10_rate)
     print("note: false_trigger_hz is an estimate from .noise (Rice crossing rate of trip+ from the "
-          "armed rest level, comparator's own noise excluded), not a count")
+          "armed rest level; anode, VREF, clamp and the comparator's own noise referred to its "
+          "input at the trip point), not a count")
     post.emit("false_trigger_hz", rate)
 
 
