@@ -4,6 +4,11 @@ The supply current is -(i(VDD) + i(VDDH)) (ngspice counts a source's current fro
 it); the diode's passive path is excluded by subtracting its probe's measured current, never a
 calculated one (DR5). IBIAS comes from the bench's own source and is not a supply: it is printed
 beside, not summed. Prints ipd_na (pdcurrent) or iactive_ua (idle), chosen by the argument.
+
+IBIAS keeps flowing in power-down (into lq_bias's reference diode, to VSS), so pdcurrent also prints
+ipd_with_bias_na, the power-down current with IBIAS added (no limit: the specification's row
+excludes the bench's bias). The decks do not save the current of their IBIAS source IIB, so its
+value is read from the IIB line of the run's own deck (run.sp), not from the waveform.
 """
 
 import os
@@ -11,10 +16,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import post, timing  # noqa: E402
-from measure.wave import read_wrdata, need  # noqa: E402
+from measure import netlist, post, timing  # noqa: E402
+from measure.wave import MeasureError, read_wrdata, need  # noqa: E402
 
 T0, T1 = 1e-6, 2e-6
+IBIAS_SOURCE = "IIB"   # the decks' IBIAS source: a DC current source from VSS into the IBIAS pin
 
 
 def measure():
@@ -33,8 +39,16 @@ def measure():
     post.emit("passive_ua", a_pass * 1e6)
     post.emit("ibias_pin_v", timing.average(t, w["v(ibias)"], T0, T1))
     post.emit("anode_v", timing.value_at(t, anode, T1))
+    deck = os.path.join(post.run_dir(), "run.sp")
+    try:
+        with open(deck) as f:
+            ibias = netlist.source_dc(f.read(), IBIAS_SOURCE)
+    except OSError as e:
+        raise MeasureError(f"cannot read the run's deck {deck}: {e}") from e
+    post.emit("ibias_ua", ibias * 1e6)
     if which == "pdcurrent":
         post.emit("ipd_na", total * 1e9)
+        post.emit("ipd_with_bias_na", (total + ibias) * 1e9)
     else:
         post.emit("iactive_ua", total * 1e6)
 

@@ -111,3 +111,38 @@ def thin_devices(text):
 
     walk(top, "", lambda n: "0" if n in ("0", "gnd") else n)
     return found
+
+
+_SCALE = (("meg", 1e6), ("mil", 25.4e-6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6),
+          ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12))
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$")
+
+
+def spice_number(token):
+    """A SPICE number with its scale suffix (10u, 2.2p, 1meg, 5mA), as a float."""
+    m = _NUMBER.match(token.strip().lower())
+    if not m:
+        raise MeasureError(f"not a SPICE number: {token!r}")
+    value, suffix = float(m.group(1)), m.group(2)
+    for s, factor in _SCALE:
+        if suffix.startswith(s):
+            return value * factor
+    return value
+
+
+def source_dc(text, name):
+    """The DC value of the top-level independent source NAME in a deck (its first value, or the
+    one after 'dc'); a value given as an expression or a waveform only is an error."""
+    _, top = parse(text)
+    found = [line.split() for line in top if line.split()[0].lower() == name.lower()]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} top-level sources named {name} in the deck")
+    toks = found[0]
+    if toks[0][0].lower() not in "vi":
+        raise MeasureError(f"{name} is not an independent source")
+    rest = toks[3:]
+    if rest and rest[0].lower() == "dc":
+        rest = rest[1:]
+    if not rest:
+        raise MeasureError(f"{name} has no DC value")
+    return spice_number(rest[0])

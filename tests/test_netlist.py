@@ -39,3 +39,40 @@ def test_unknown_subcircuit_raises():
 def test_port_count_mismatch_raises():
     with pytest.raises(MeasureError, match="ports"):
         netlist.thin_devices("* t\n" + DECK + "X2 a b buf\n")
+
+
+@pytest.mark.parametrize("tok, value", [("10u", 10e-6), ("2.2p", 2.2e-12), ("1meg", 1e6),
+                                        ("5mA", 5e-3), ("3", 3.0), ("-1.5e-3", -1.5e-3),
+                                        ("100k", 1e5), ("0.5n", 0.5e-9)])
+def test_spice_number(tok, value):
+    assert netlist.spice_number(tok) == pytest.approx(value, rel=1e-12)
+
+
+def test_spice_number_rejects_expression():
+    with pytest.raises(MeasureError, match="not a SPICE number"):
+        netlist.spice_number("{vdd}")
+
+
+SOURCES = """* title
+VDD vdd 0 {vdd}
+IIB 0 ibias 10u
+VN np 0 dc 0.2 ac 1 PWL(0 0 1n 1)
+.subckt inner a b
+IIB a b 3u
+.ends inner
+.control
+IIB 0 x 1
+.endc
+"""
+
+
+def test_source_dc_reads_the_top_level_source():
+    assert netlist.source_dc(SOURCES, "iib") == pytest.approx(10e-6)
+    assert netlist.source_dc(SOURCES, "VN") == pytest.approx(0.2)
+
+
+def test_source_dc_expression_or_missing_raises():
+    with pytest.raises(MeasureError, match="not a SPICE number"):
+        netlist.source_dc(SOURCES, "VDD")
+    with pytest.raises(MeasureError, match="0 top-level sources"):
+        netlist.source_dc(SOURCES, "IX")
