@@ -239,3 +239,11 @@ def after_reset(t, iav, rst, q, qen, anode, vdd, vddh, after, window=1e-6):
     }
     return dict(onset=onset, rst_rise=rst_rise, rst_fall=rst_fall, end=end,
                 spurious=max(counts.values()), **counts)
+
+
+def value_at_crossing(t, x, y, level, edge="rise", after=None, before=None, what="signal"):
+    """x where y first crosses level in the window (both read at the interpolated crossing time):
+    e.g. the anode's voltage where Q falls on a ramp, a trip point. Returns (time, value)."""
+    t, x = _check(t, x)
+    tc = first_crossing(t, y, level, edge, after, before, what)
+    return tc, float(np.interp(tc, t, x))

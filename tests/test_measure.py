@@ -229,3 +229,20 @@ def test_after_reset_short_run_raises():
     t = np.linspace(0, 500e-9, 5001)
     with pytest.raises(MeasureError, match="before the window"):
         timing.after_reset(t, *_cycle(t, False), 1.8, 3.3, 0.0)
+
+
+def test_value_at_crossing_reads_a_trip_point_on_a_falling_ramp():
+    # anode down from 0.3 V at 1 mV/ns; Q falls 5 ns after the anode passes 0.2 V
+    t = np.linspace(0, 200e-9, 2001)
+    anode = 0.3 - 1e6 * t
+    q = np.interp(t, [0, 104.95e-9, 105.05e-9, 200e-9], [1.8, 1.8, 0.0, 0.0])
+    tc, v = timing.value_at_crossing(t, anode, q, 0.9, "fall", what="Q")
+    assert tc == pytest.approx(105e-9, abs=1e-12)
+    assert v == pytest.approx(0.195, abs=1e-6)
+
+
+def test_value_at_crossing_outside_window_raises():
+    t = np.linspace(0, 10e-9, 101)
+    q = np.where(t < 5e-9, 1.8, 0.0)
+    with pytest.raises(MeasureError, match="Q never crosses"):
+        timing.value_at_crossing(t, t, q, 0.9, "fall", after=6e-9, what="Q")
