@@ -4,6 +4,9 @@
 #   make bench CORNER=ss TEMP=0   the whole channel against the diode model, through full cycles
 #   make sweep HOLDOFF=3          one hold-off setting (code 0..3 = 20/30/40/50 ns)
 #   make test                     measurement tests (pytest), then the whole sign-off run
+#   make mc                       trip-point sigma over 300 fixed-seed mismatch samples (outside CI)
+#   make crossings                quench, retrigger, holdoff and wake at the corners that
+#                                 signoff/crossings.toml adds (sf, fs, ss hot, ff cold; outside CI)
 #   make layout | model | dutycycle   not built yet: listed in signoff/pending
 
 CONFIG  := signoff/lecquen.toml
@@ -16,7 +19,7 @@ JOBS    ?= $(shell nproc)
 corner_name = $(if $(filter ss ss_cold,$(1)),ss_cold,$(if $(filter ff ff_hot,$(1)),ff_hot,$(if $(filter tt,$(1)),tt,$(error CORNER must be tt, ss or ff, not $(1)))))
 at_temp     = $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: bench sweep test unit signoff layout model dutycycle clean
+.PHONY: bench sweep test unit signoff mc crossings layout model dutycycle clean
 
 bench:
 	signoff sim $(CONFIG) quench retrigger idle --corner $(call corner_name,$(CORNER)) $(at_temp) -j $(JOBS) --out build/bench
@@ -32,6 +35,16 @@ signoff:
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# The specification's trip_sigma row takes 50 samples; this run's 300 stand beside it.
+mc:
+	signoff sim $(CONFIG) trip --corner tt --samples 300 -j $(JOBS) --out build/mc
+
+# Every row of signoff/crossings.toml at each of its corners: long (hundreds of runs); the table is
+# left in build/crossings/spec/table.md.
+crossings:
+	signoff sim signoff/crossings.toml quench retrigger holdoff wake -j $(JOBS) --out build/crossings
+	cat build/crossings/spec/table.md
 
 layout model dutycycle:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1

@@ -21,11 +21,12 @@
 *    operating point there; the post script checks Q low and B below A). .noise takes the first
 *    stage's differential output v(xc.b) - v(xc.a); an AC pass at the same point gives the gain G
 *    from the anode to that output, and each device's output noise divided by |G|^2 is its
-*    input-referred noise at the anode. Near the fold the gain is large (about 30 at 3 mV below
-*    trip+ at tt) and the input-referred noise hardly depends on the distance (within 4 % from
-*    1 to 30 mV below trip+ at tt), since each device's noise current enters the same nodes as the
-*    input pair's signal current. The second stage and output inverter follow a gain of about 30 and
-*    are negligible there; they are in the sum all the same.
+*    input-referred noise at the anode. Near the fold the gain is large (about 29 at 3 mV below
+*    trip+ at tt) and the input-referred noise hardly depends on the distance (225, 224, 221 and
+*    217 uV rms at 1, 3, 10 and 30 mV below trip+, scratch decks of this bench at tt), since each
+*    device's noise current enters the same nodes as the input pair's signal current. The second
+*    stage and the output inverter sit behind that gain and add next to nothing; they are in the
+*    sum all the same.
 * Both parts are weighted by the same comparator bandwidth (a second-order roll-off at
 * 1 / (2 pi 0.65 ns), the post script's FC) and integrated from 1 Hz to 100 GHz.
 *

@@ -3,8 +3,8 @@
 Pass 1 (retrigger.txt): the counts after the reset and the DR1-DR4 figures. Pass 2b
 (trip_ramp.txt): trip-, the anode's voltage where Q falls on the fine ramp of the same run (same
 mismatch sample), and the re-arm margin: trip- less the anode's peak after re-arm (invariant 3:
-at least 100 mV). The pass-1 figures print first, so a trip- that cannot be read fails the margin
-(with its reason, exit status 1) after them.
+at least 100 mV). A trip- that cannot be read ends the script with its reason and exit status 1,
+and signoff then takes no figure of the run (the pass-1 figures printed before it included).
 """
 
 import os
