@@ -1,7 +1,7 @@
 """Post script of the retrigger bench (spurious row, DR1 to DR5, and the re-arm margin).
 
-Pass 1 (retrigger.txt): the counts after the reset and the DR1-DR4 figures. Pass 2b
-(trip_ramp.txt): trip-, the anode's voltage where Q falls on the fine ramp of the same run (same
+Pass 1 (retrigger.txt): the counts after the reset and the DR1-DR4 figures. Pass 2's last
+ramp (trip_ramp.txt): trip-, the anode's voltage where Q falls on it of the same run (same
 mismatch sample), and the re-arm margin: trip- less the anode's peak after re-arm (invariant 3:
 at least 100 mV). A trip- that cannot be read ends the script with its reason and exit status 1,
 and signoff then takes no figure of the run (the pass-1 figures printed before it included).
@@ -17,14 +17,14 @@ from measure.wave import MeasureError, read_wrdata, need  # noqa: E402
 
 TPH1 = 300e-9
 WINDOW = 1e-6
-# pass 2b's fine ramp (benches/retrigger.spice): the anode above trip+ until 310 ns, then from the
-# coarse trip- + 16 mV (at 311 ns) down at 0.02 mV/ns until 1211 ns
-T_LIFT_END = 310e-9
-T_RAMP0, T_RAMP1 = 311e-9, 1211e-9
+# pass 2's last ramp (benches/retrigger.spice): the anode above trip+ until 308 ns, then from the
+# last reading + 5 mV (at 308.5 ns) down to it - 0.5 mV at 333.5 ns
+T_LIFT_END = 308e-9
+T_RAMP0, T_RAMP1 = 308.5e-9, 333.5e-9
 
 
 def trip_fall(d, vdd):
-    """trip- (V) from pass 2b's fine ramp."""
+    """trip- (V) from pass 2's last ramp."""
     w = read_wrdata(os.path.join(d, "trip_ramp.txt"))
     t = w["time"]
     anode, q = need(w, "v(anode)", "v(xfe.xch.q)")
@@ -34,10 +34,10 @@ def trip_fall(d, vdd):
                            "not trip)")
     start = timing.value_at(t, anode, T_RAMP0 + 1e-9)
     tf, vtrip = timing.value_at_crossing(t, anode, q, half, "fall", T_LIFT_END, T_RAMP1,
-                                         what="Q on the fine ramp")
+                                         what="Q on the last ramp")
     if not vtrip < start - 1e-3:
         raise MeasureError(f"trip-: Q fell at {tf:.4g} s with the anode at {vtrip:.4g} V, not "
-                           f"inside the fine ramp (from {start:.4g} V): trip- lies above it")
+                           f"inside the last ramp (from {start:.4g} V): trip- lies above it")
     return vtrip
 
 
