@@ -3,9 +3,10 @@
 Pass 1: one photon on the long-armed channel. Pass 2: cycles of PER, each with photon A (as pass
 1's) and photon B swept from RST rising to 5 ns after RST falls. Every avalanche is found by the
 diode model's current. The figure onset_to_quench_ns is the worst over pass 1, every A and every
-B; B's cases are printed apart: 'falling' (Q still 1 at B's onset: the anode falling, or held by
-the reset against the avalanche) and 'rearmed' (Q already 0), each with the largest avalanche
-charge. Also printed: latch_at_rst (DR1), the sweep's coverage and the hold-off after each B.
+B; B's cases are printed apart: 'falling' (the anode still above ARMED_V at B's onset: the reset
+is taking it down) and 'rearmed' (below ARMED_V: the anode is down, the reset maybe still on),
+each with the largest avalanche charge. Q does not tell the two apart: the comparator is preset
+to Q = 0 from the reset's start (R9). Also printed: latch_at_rst (DR1), the sweep's coverage and the hold-off after each B.
 """
 
 import os
@@ -20,6 +21,7 @@ TPH1 = 400e-9
 PER = 90e-9        # the deck's {per}
 DSW = 0.25e-9      # the deck's {dsw}
 TAIL = 5e-9        # the sweep runs to this long after RST falls
+ARMED_V = 0.1      # the anode below this at onset: re-armed (the reset's fall ends near 0 V)
 
 
 def measure():
@@ -60,7 +62,7 @@ def measure():
             continue  # B met an excess bias below zero (anode held at VDDH): no avalanche
         onb = b_on[0]
         _, db = timing.onset_to_quench(t, iav, anode, vddh, after=onb - 1e-12, before=nxt)
-        kind = "falling" if timing.value_at(t, q, onb) > half else "rearmed"
+        kind = "falling" if timing.value_at(t, anode, onb) > ARMED_V else "rearmed"
         cases[kind].append((db, timing.avalanche_charge(t, iav, onb), tb - rr))
         _, h = timing.holdoff(t, anode, vddh, after=onb, before=nxt)
         holdoffs.append(h)
