@@ -1,39 +1,34 @@
-* lq_control: quench enable, reset request, wake sequencer and QOUT of the Lecquen channel
-* (static 1.8 V CMOS).
+* lq_control: quench enable, reset request, the avalanche's end of a reset, the wake sequencer
+* and QOUT of the Lecquen channel (static 1.8 V CMOS).
 *
 * Ports
 *   Q      in   comparator output, 1 = anode above trip+
-*   RST    in   reset request of the hold-off one-shot (lq_holdoff), active high
+*   RST    in   reset request of the one-shot (lq_oneshot), active high
 *   PD     in   1 = power-down; dominates every output asynchronously
-*   PUOFF  in   driver's "pull-up sensed off" (lq_driver); not used by this cut (see below)
-*   QEN    out  1 = pull-up on. QEN = (Q and not RST and not WRST) or PD or WAKE_HOLD
-*   QENB   out  complement of QEN (one stage earlier: QENB leads QEN by about 60 ps at tt)
-*   RSTR   out  1 = reset requested. RSTR = (RST or WRST) and not PD
+*   PUOFF  in   1 = the pull-up sensed off (lq_driver): starts the comparator's preset
+*   RLOW   in   1 = the reset's strong pulse is over, the weak device holds (lq_driver)
+*   QEN    out  1 = pull-up on: (Q and ((not RST and not WRST) or TD)) or PD or WAKE_HOLD
+*   QENB   out  complement of QEN, one stage earlier
+*   RSTR   out  1 = reset requested: (RST or WRST) and not PD and not ABORT
 *   RSTRB  out  complement of RSTR
-*   QOUT   out  Q and not RST and not blanked (blanked from PD until the wake reset ends, so
-*               also while PD = 1: WDONE is 0 whenever PD is 1)
-*   WAKE   out  1 from PD = 1 until the wake reset ends (to lq_holdoff: RC held, RST held 0)
+*   QOUT   out  Q and not RST and WDONE (blanked from PD until the wake reset ends)
+*   WAKE   out  1 from PD = 1 until the wake reset ends (lq_holdoff and lq_oneshot held)
+*   ABORT  out  1 = an avalanche holds the anode up in the reset (to lq_oneshot's clear)
+*   PRE    out  1 = comparator preset, from PUOFF until RLOW within a reset
 *   VDD, VSS    1.8 V supply, ground and substrate
 *
-* Wake sequence (DR6): PD falls -> bias-settle timer (res_high_po 400 kohm into a 0.6 pF MIM
-* cap, about 150 ns at tt) -> WAKE_HOLD ends and the wake reset WRST starts (QEN = 0,
-* RSTR = 1) -> WRST ends by the same rule as RST (Q has been 0 for about 1.6 ns, or WRST has
-* been high for about 7 ns) -> WDONE latch set: WAKE = 0, QOUT un-blanked. If Q is 1 then,
-* QEN = 1 and lq_holdoff runs an ordinary hold-off. WDONE is cleared only by PD.
-* PUOFF is left unconnected inside: timing the one-shots from Q falling (which can only
-* happen once the reset acts) already tracks the reset path, and a one-shot started by PUOFF
-* would hang if PUOFF never came. The port is kept so that the lead's wiring stays as agreed.
-*
-* Junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um on every device.
-* DR14 (no 1.8 V device sees more than VDD + 0.1 V): a stack node left between two off devices
-* takes the channel charge of the device that turns off last (qw1 reached VDD + 0.38 V, on1..on3
-* -0.30 V), and the gate of an on pfet follows its channel when source and drain swing (HOLD and
-* TWD were pulled to -0.22 V). Stacks put the input that switches last next to the output, big
-* pfets whose gate is a slow signal sit at the rail, and where no order serves every sequence the
-* node carries a small MIM cap to VSS.
-* Leakage: pfet_01v8 at l = 0.15 leaks about 30 nA per um of w when off at ff, 70 C, 1.98 V
-* (about 1e-12 A at l = 0.25), so every pfet is 0.25 um long except the QEN inverter's,
-* which is on in power-down.
+* A reset (RST from the one-shot, or WRST at the end of the wake) asks the driver for its strong
+* pulse and weak hold; PRE holds the comparator low while the pulse takes the anode down, and from
+* RLOW on the comparator decides again: Q = 1 then means an avalanche holds the anode above trip+
+* against the weak device, and ABORT = Q and TD (TD = RLOW seen in this reset) drops the reset
+* request and asks for the pull-up at once, so a photon in the reset's fall or tail is quenched
+* without waiting for the reset to end (R9). Wake (DR6): PD falls, a bias-settle timer (res_high_po
+* into a MIM cap, about 150 ns at tt) holds the pull-up on, then the wake reset WRST runs and ends
+* by the one-shot's rules (Q low for about 1.6 ns, a 7 ns bound, or ABORT), setting WDONE:
+* WAKE = 0, QOUT un-blanked. WDONE is cleared only by PD.
+* Junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um. Pfets off in power-down are 0.25 um
+* long (0.15 um ones leak about 30 nA per um at ff, 70 C). DR14: each stack node's order and
+* keeper, and the few MIM caps, are explained beside their devices.
 
 .subckt lq_control Q RST PD PUOFF RLOW QEN QENB RSTR RSTRB QOUT WAKE ABORT PRE VDD VSS
 

@@ -1,25 +1,25 @@
-* lq_driver: pre-buffer, interlock and tristate pull-up of the quench, all in the VDDH domain,
-* plus the pull-up's sensed state brought back to 1.8 V logic (PUOFF).
-* Ports:
+* lq_driver: pre-buffer, interlock, tristate pull-up and reset gates of the quench, all in the
+* VDDH domain, and the two states the 1.8 V control needs brought back down (PUOFF, RLOW).
+*
+* Ports
 *   QENB_H  in   0/VDDH  OUTB of the quench-enable shifter (IN = QEN): low asks for the pull-up;
 *                        its falling edge is the shifter's fast edge
-*   RST_H   in   0/VDDH  OUTB of the reset shifter wired with its inputs swapped (IN = RSTRB,
-*                        INB = RSTR): high asks for the reset; its falling edge (end of reset) is fast
+*   RST_H   in   0/VDDH  OUTB of the reset shifter, inputs swapped (IN = RSTRB, INB = RSTR): high
+*                        asks for the reset; its falling edge (end of reset) is the fast one
 *   ANODE   io           the SPAD anode: pulled to VDDH by the pull-up XPU (else high impedance)
-*   RSTG    out  0/VDDH  gate of lq_reset
-*   PUOFF   out  0/VDD   1 = pull-up sensed off, for the 1.8 V control
+*   RSTG    out  0/VDDH  gate of lq_reset's weak device, high for the whole reset
+*   RSTS    out  0/VDDH  gate of lq_reset's strong device, a pulse of about 0.6-0.9 ns at its start
+*   PUOFF   out  0/VDD   1 = pull-up sensed off
+*   RLOW    out  0/VDD   1 = the strong pulse is over, the weak device holds
 *   VDDH, VDD, VSS
-* Interlock (DR2), by construction:
-*   the pull-up's gate PUG = NAND(WANT, ALLOW): it can fall only while ALLOW is high, and ALLOW comes
-*   from SA, which rises only once RSTG itself is below a replica nfet's threshold;
-*   RSTG = NAND3(RST_H, A2, SNB) inverted: it can rise only while SNB is high, and SNB comes from SN,
-*   which falls only once PUG itself is high enough that a replica of the pull-up stops conducting;
-*   A2 (pull-up not asked) in the same NAND3 makes the pull-up win when both are asked.
-* Default (DR12): with both shifters in their power-up state (QENB_H = 0, RST_H = 0) every node here
-* is set statically: WANT = 1, R1 = 1, RSTG = 0, SA = 1, ALLOW = 1, PUG = 0: pull-up on, reset off.
-* Static current: leakage only. SN and SA are driven in every steady state. SN floats (holding low)
-* only while the pull-up is asked but not yet on: a few hundred ps, or about 1 ns when the pull-up
-* waits for the reset gate to fall; SA floats (holding high) only between R1B rising and RSTG rising.
+*
+* Interlock (DR2), by construction: the pull-up's gate PUG = NAND(WANT, ALLOW) can fall only while
+* ALLOW is high, and ALLOW comes from SA, which rises only once both reset gates are below a
+* replica nfet's threshold; the reset's command R1 = NAND3(RST_H, A2, SNB) can fall only while SNB
+* is high, and SNB comes from SN, which falls only once a replica of the pull-up stops conducting;
+* A2 (pull-up not asked) in the same NAND3 makes the pull-up win when both are asked. Default
+* (DR12): with both shifters in their power-up state every node here is set statically: pull-up
+* on, both reset gates low. Static current: leakage only.
 * Junction geometry (ad, as, pd, ps): 0.29 um end diffusions, 0.5 um shared inner stripes;
 * estimates until the layout is drawn.
 .subckt lq_driver QENB_H RST_H ANODE RSTG RSTS PUOFF RLOW VDDH VDD VSS

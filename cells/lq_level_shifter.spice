@@ -1,15 +1,16 @@
 * lq_level_shifter: 1.8 V logic to the VDDH rail (3.0-3.6 V); cross-coupled, thick oxide only.
-* IN, INB: complementary 1.8 V logic (1.62-1.98 V high). OUT follows IN, OUTB follows INB, 0 / VDDH.
-* Fast edge: OUTB falling (IN rising), pulled down directly by MN1. OUT rises one pfet later, and
-* OUTB's rising edge waits for MN2 to pull OUT down first: read OUTB wherever a request must be fast.
-* Default with VDD absent (IN = INB = 0, DR12): OUT = 1, OUTB = 0, set by capacitive division while
-* VDDH ramps, before either pfet conducts: XCU ties OUT to VDDH, XCD ties OUTB to VSS, so OUT rides
-* up with the rail and OUTB stays near 0; the pfet that turns on first is then MP2 (gate OUTB, the
-* lower node), which latches the state, and MNK keeps OUTB at 0 once OUT is high. The division is
-* by fixed capacitors, not by a race of matched devices: it decides hundreds of mV, against a
-* mismatch of tens of mV. For ramps so slow that leakage outweighs the capacitive current, MN1's
-* larger leakage (10 um against MN2's 8 um) and MNK still pull the same way.
-* Static current: leakage only; in either state one pull-down and the opposite pfet are off.
+*
+* Ports
+*   IN, INB    in   complementary 1.8 V logic (1.62-1.98 V high)
+*   OUT, OUTB  out  0 / VDDH; OUT follows IN, OUTB follows INB
+*   VDDH, VSS
+*
+* The fast edge is OUTB falling (IN rising), pulled down directly by MN1; OUTB's rise waits for MN2
+* to pull OUT down first, so a request that must be fast is read at OUTB. With VDD absent
+* (IN = INB = 0, DR12) it comes up with OUT = 1, OUTB = 0, set while VDDH ramps by the fixed
+* capacitors XCU (OUT to VDDH) and XCD (OUTB to VSS) before either pfet conducts, then latched by MP2
+* and held by MNK: a division of hundreds of mV against a mismatch of tens. Static current:
+* leakage only.
 * Junction geometry (ad, as, pd, ps): 0.29 um end diffusions, 0.5 um shared inner stripes;
 * estimates until the layout is drawn.
 .subckt lq_level_shifter IN INB OUT OUTB VDDH VSS

@@ -3,6 +3,7 @@
 * Ports
 *   TRIP   in   end of the hold-off (lq_holdoff): sets the reset
 *   Q      in   comparator output
+*   ABORT  in   1 = an avalanche holds the anode up in the reset (lq_control): clears RST
 *   PD     in   1 = power-down: RST held 0
 *   WAKE   in   1 = wake in progress (lq_control): as PD for this block
 *   RST    out  reset request, active high, to lq_control (about 20 fF)
@@ -10,8 +11,8 @@
 *   VDD, VSS    1.8 V supply, ground and substrate
 *
 * TRIP sets a reset-dominant latch; it is cleared by the first of QLD (Q has been 0 for about
-* 1.6 ns while RST is high: RST falls at least 1 ns after Q, DR4), TMX (RST has been high for
-* about 7 ns: RST is bounded when Q stays 1, DR3) and PD or WAKE. If Q is still 1 when RST falls,
+* 1.6 ns while RST is high: RST falls at least 1 ns after Q, DR4), ABORT (R9), TMX (RST has been
+* high for about 7 ns: a bound if neither comes, DR3) and PD or WAKE. If Q is still 1 when RST falls,
 * lq_holdoff starts a fresh hold-off from its restored RC node.
 * Junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um on every device.
 
