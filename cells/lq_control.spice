@@ -32,13 +32,14 @@
 
 .subckt lq_control Q RST PD PUOFF RLOW QEN QENB RSTR RSTRB QOUT WAKE ABORT PRE VDD VSS
 
-* ---- PDB, RSTB (RSTB nfet 2 um: its falling edge starts QEN falling at the start of a reset)
+* ---- PDB, RSTB (RSTB nfet 2 um: its falling edge starts QEN falling at the start of a reset;
+* pfet 1 um: with 2 um RSTB overshot VDD by 0.10 V at the end of a reset)
 XMPBP PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PDB: nfet 1 um (on in PD) and 32 fF; with PDB's nfet next to RSTRB (below), PD's edge drove PDB
 * 0.11-0.12 V over VDD
 XMPBN PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPB  PDB  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMRBP RSTB RST  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRBP RSTB RST  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRBN RSTB RST  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- bias-settle timer: SDRV = not PD charges SN through 400 kohm into 0.6 pF (about
@@ -111,7 +112,7 @@ XCTW  TWN  VSS   sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15
 XMTD  TWN  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTCP TWDB TWN   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTCN TWDB TWN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMTEP TWD  TWDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTEP TWD  TWDB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTEN TWD  TWDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * SETW = WRST and (QWD or TWD or ABORT) = NOR(WRSTB, ENDB), ENDB = NOR(ABORT, QWD, TWD)
 XMEDP0 ed0  ABORT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -154,7 +155,7 @@ XMRRP1 rr2  RST   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 XMRRP2 REQB WRST  rr2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRRP3 REQB PDB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRQP REQ  REQB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRQN REQ  REQB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRQN REQ  REQB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- R9: an avalanche in the reset ends the reset. Each reset starts with a strong pulse that
 * takes the anode from VDDH to below trip-; lq_driver says when that pulse is over (RLOW). From the
@@ -174,11 +175,15 @@ XMTIN2 TDB  RLOW  ti1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMTIN3 TDB  TD    ti1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIN1 ti1  REQ   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIK  ti1  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCTI  ti1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMTIP1 TDB  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIP2 ti2  RLOW  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIP3 TDB  TD    ti2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTTP TD   TDB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTTN TD   TDB   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TD: 18 fF; a slow signal (it only has to be up before Q can rise after RLOW) whose light node the
+* edges of the gates it drives pushed 0.12 V past the rails (DR14)
+XCTD  TD   VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * PRE = REQ and PUOFF and not TD: NAND3 (PREB) and an inverter into the comparator's preset switch
 XMPRN1 PREB PUOFF pr1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPRN2 pr1  TDB   pr2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -187,12 +192,16 @@ XMPRP1 PREB PUOFF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=
 XMPRP2 PREB TDB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPRP3 PREB REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPOP PRE  PREB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPON PRE  PREB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPON PRE  PREB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPR  PRE  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * ABORTB = NAND(Q, TD), ABORT = not ABORTB (to lq_oneshot's clear and the wake reset's end)
 XMABN1 ABORTB Q  ab1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMABN2 ab1  TD    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMABN2 ab1  TD    VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ab1 held at VDD while TD = 0 (Q's every edge drove it below 0 V, DR14)
 XMABK  ab1  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ab1, ti1, rs1, YB, PRE: 18 fF each. A keeper ties each stack node when its stack is off, but
+* the edges of the gates around still pushed them 0.10-0.12 V past the rails (stress bench, DR14)
+XCAB  ab1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMABP1 ABORTB Q  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMABP2 ABORTB TD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAOP ABORT ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -209,10 +218,11 @@ XMYN1 YB   RSTB  ya1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMYN2 ya1  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMYN3 YB   TD    VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMYP1 ya2  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMYP2 YB   RSTB  ya2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMYP3 YB   WRSTB ya2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMYP2 YB   RSTB  ya2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMYP3 YB   WRSTB ya2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMYIP Y    YB    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMYIN Y    YB    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCYB  YB   VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMQNN1 QENB Q     qe1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNN2 qe1  Y     VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNN4 QENB HOLD  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -230,7 +240,8 @@ XMQIN QEN  QENB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * it 0.13 V over VDD, DR14)
 XMRSN1 RSTRB REQ  rs1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRSN2 rs1  ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRSK  rs1  ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRSK  rs1  ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRS  rs1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMRSP1 RSTRB ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMRSP2 RSTRB REQ  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMRSP RSTR RSTRB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
