@@ -114,3 +114,49 @@ the draws of consecutive seeds may not be independent. The row is met either way
 the figure is not a measure of the circuit to better than about 2 mV: 3.2 mV is not an improvement
 on 6.1 mV. To be looked at again with more samples when the layout's netlist replaces the
 schematic.
+
+## Review of the first cut (issue 6)
+
+- **A photon in the reset's tail waited for the reset (R9).** The quench bench's sweep of a photon
+  across the reset (0.25 ns steps, from RST rising to 5 ns after RST falls) read 9.2 ns onset to
+  quench at ss_cold, 3.0 V, for an avalanche that starts while the anode falls and 6.9 ns for one
+  that starts on the re-armed anode with the reset still on. Cause: the 35 ohm reset held the
+  avalanching anode near 0.1 V, below trip+, so nothing happened until the one-shot ended the reset.
+  Fix: a strong pulse (96 um) takes the anode down, then a weak device (12 um, about 200 ohm) holds
+  it, against which an avalanche holds the anode above trip+ (0.42-0.65 V); the comparator decides
+  again once the pulse is over, and Q = 1 then ends the reset at once (lq_control's ABORT). The
+  attempts on the way:
+  1. A timer from the pull-up sensed off (PUOFF) to "Q should have fallen by now" (a weak pfet into
+     a MIM cap). The normal reset's PUOFF-to-Q-fall time was 1.8-2.4 ns at every corner (the
+     comparator's recovery from its tripped state, slow at ss_cold and not much faster at ff_hot,
+     and PUOFF leading the reset gate by 0.1-0.4 ns at ff), while the timer ran 0.7 ns at ff_hot
+     and 2.1 ns at ss_cold: at ff the timer fired before Q fell, every reset was taken for an
+     avalanche and the channel looped (r9 scratch deck, tb = 1, every corner).
+  2. One weaker reset device: at 16 um the avalanche still held the anode at 0.42 V, but the
+     normal fall to 0.18 V took 1.6-1.8 ns; at 24 um the fall was 1.2 ns but the avalanche left the
+     anode at 0.28 V, 30 mV over trip+ at ss_cold (block deck, every corner). Hence two devices.
+  3. The comparator preset while the strong pulse takes the anode down, released at the pulse's
+     end (RLOW): with a 48 um strong device the anode was still at 0.33-0.35 V when RLOW rose at
+     ff_hot and ff_rchigh, 3.6 V (70 C weakens the thick nfet while the delay chain speeds up);
+     at 96 um it is within 2 mV of 0 V at every corner.
+- **The thick-oxide inverters that bring PUOFF and RLOW down to 1.8 V drove their outputs 0.2-0.4 V
+  past the rails**, into 1.8 V gates (stress bench, 396 mV over VDD at ff_hot). Cause: a 0/VDDH
+  input couples through the gate-drain capacitance while neither thick device at VDD conducts
+  well. Fix: a thick nfet with its gate at VDD passes the input up to VDD - Vt and a thin keeper
+  lifts the node to VDD; the node never leaves the rails.
+- **SN floated between "pull-up asked" and "pull-up on"** and the pull-up's gate, falling, coupled
+  it to -0.22 V through the replica (stress bench). Fix: XSK holds SN low until PUG falls.
+- **New stack nodes of lq_control went 0.13-0.35 V past the rails** (stress bench). Cause: nodes
+  between two off devices, and a complex gate (QEN with the reset and TD terms on Q's stack).
+  Fix: the input that is on nearly always at the rail, a small keeper on the node driven by the
+  rail-side device's gate, the reset and TD terms computed apart (Y) from the fast Q gate, smaller
+  pfets on RSTB and TWD, and 18 fF on five nodes where that was not enough.
+- **A QOUT pulse was counted during the wake** at ss_cold: a photon fired in the wake reset, the
+  avalanche ended it (ABORT) and QOUT rose about 0.5 ns before the reset gate had fallen, the
+  bench's end of the wake. Fix: the wake ends at the first of RSTG falling and ABORT rising.
+- **The retrigger bench read trip- 54 mV high** once the comparator is preset in every reset: its
+  slow ramp ran through several hold-offs, and the first reset forced Q low. Fix: each ramp lies
+  within the first hold-off (25 ns), four ramps each about the last reading.
+- **The interlock_removed fault could not be measured on the retrigger bench:** with the reset
+  gates following RST_H alone the channel loops from the wake on and no photon finds it armed.
+  The fault is now judged by wake_interlock_overlap (0.38 ns at ss_cold, 3.6 V).
