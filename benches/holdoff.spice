@@ -1,12 +1,21 @@
-Lecquen hold-off: anode 50 %-to-50 % of VDDH after one photon, hold-off code {sel}
-* Released from power-down at 20 ns; one photon at 300 ns on the armed channel. The post script
-* prints the hold-off, its error from the nominal 20 + 10 x sel ns, and its RC part (the RC node
-* from the start of its charge to the recovery inverter's switching) and the fixed rest (DR9).
+Lecquen hold-off: anode 50 %-to-50 % of VDDH after a long-armed photon and after photons across the reset
+* Released from power-down at 20 ns, hold-off code {sel}. Pass 1 fires one photon at 300 ns on
+* the long-armed channel; the post script prints its hold-off, its RC part (the charging
+* inverter's output rising to the RC node crossing the threshold) and the fixed rest (DR9).
+* Pass 2 ({sweep} = 1, the default; 0 runs pass 1 only) runs cycles of {per}: in each, photon A
+* at the same point as pass 1's, then photon B at A + (RST rising in pass 1) + k x {dsw} in cycle
+* k, so that B sweeps from RST rising to 1 ns after RST falls in steps of {dsw} (R11: the reset
+* restores the RC node; a later B follows a complete reset). A comes from a pulse of period
+* {per}, B from one of period {per} + {dsw}. The post script finds each B's avalanche by the
+* diode model's current and measures the hold-off that follows it at the anode; error_pct is
+* the worst of pass 1 and every B.
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
-.param tph1=300n
+.param tph1=300n dsw=0.5n tb=1 nsw=1 sweep=1
+* a cycle holds two hold-offs of up to 1.4 x nominal, two resets and the re-arm
+.param per={2.8 * (20n + 10n * sel) + 25n}
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 IIB 0 ibias 10u
@@ -18,12 +27,34 @@ XFE anode ibias pd pd sel0 sel1 qout vdd vddh 0 lq_frontend
 CQOUT qout 0 50f
 XD anode ph passive 0 lq_spad vex={vddh-0.05}
 VPASS passive 0 0
-VPH ph 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0)
+* photon A: once in pass 1, then nsw times every {per}; photon B: none in pass 1 (tb = 1 s), then
+* nsw times, {per} + {dsw} apart
+VPHA pha 0 PULSE(0 1 {tph1} 50p 50p 300p {per} {nsw})
+VPHB phb 0 PULSE(0 1 {tph1 + tb} 50p 50p 300p {per + dsw} {nsw})
+BPH ph 0 V = v(pha) + v(phb)
+.csparam nomv={20n + 10n * sel}
+.csparam perv={per}
+.csparam sweepv={sweep}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 390n 0 50p
-wrdata holdoff.txt v(anode) v(xd.lat) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.xhld.rcn) v(xfe.xch.xhld.tripb) v(sel0) v(sel1)
+let t1 = 300n + 1.4 * nomv + 20n
+tran 20p $&t1 0 50p
+wrdata pass1.txt v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.xhld.rcn) v(xfe.xch.xhld.vth) v(xfe.xch.xhld.chg) v(xfe.xch.trip)
+if sweepv > 0.5
+  let half = v(vdd)[0] / 2
+  meas tran trr when v(xfe.xch.rst)=$&half rise=1 from=300n
+  meas tran trf when v(xfe.xch.rst)=$&half fall=1 from=300n
+* B starts at RST rising and runs to 1 ns after RST falls; the post script checks the coverage
+  let tbv = trr - 300n
+  let nswv = floor((trf - trr + 1n) / 0.5n) + 2
+  let tend = 300n + nswv * perv + 10n
+  alterparam tb = $&tbv
+  alterparam nsw = $&nswv
+  reset
+  tran 20p $&tend 0 200p
+  wrdata pass2.txt v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(phb) v(xfe.xch.xhld.rcn)
+end
 .endc
 .end
