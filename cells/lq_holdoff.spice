@@ -97,21 +97,21 @@ XMD3N2 D3   S0B  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 p
 * centred on its own spread: the holdoff bench at every corner, 0 and 70 C, gives the RC part
 * and the fixed part; each cap is scaled so that the longest and the shortest hold-off lie
 * equally about nominal, counting about 52 fF of fixed parasitics on RCN (switch junctions, the
-* resistor's poly cap, the comparator's gate). Scaled from 7.85 / 10.57 / 12.73 / 14.58 um to
-* 7.34 / 10.14 / 12.32 / 14.14 um: -25.9..+25.4, -25.7..+25.6, -25.6..+25.4, -26.0..+25.8 %
-* for codes 0..3 (long-armed photon).
+* resistor's poly cap, the comparator's gate); with the reset and comparator of R9 and R7 the
+* caps are 6.98 / 9.88 / 12.12 / 14.01 um square: -25.5..+25.5 % at codes 0..3 for the
+* long-armed photon (holdoff bench, sweep 0, every corner at 0 and 70 C).
 XMB0   CB0  D0   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX0   RCN  GX0  CB0  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XC0   RCN  CB0  sky130_fd_pr__cap_mim_m3_1 w=7.34 l=7.34
+XC0   RCN  CB0  sky130_fd_pr__cap_mim_m3_1 w=6.98 l=6.98
 XMB1   CB1  D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX1   RCN  GX1  CB1  VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
-XC1   RCN  CB1  sky130_fd_pr__cap_mim_m3_1 w=10.14 l=10.14
+XC1   RCN  CB1  sky130_fd_pr__cap_mim_m3_1 w=9.88 l=9.88
 XMB2   CB2  D2   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX2   RCN  GX2  CB2  VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
-XC2   RCN  CB2  sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32
+XC2   RCN  CB2  sky130_fd_pr__cap_mim_m3_1 w=12.12 l=12.12
 XMB3   CB3  D3   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX3   RCN  GX3  CB3  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC3   RCN  CB3  sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XC3   RCN  CB3  sky130_fd_pr__cap_mim_m3_1 w=14.01 l=14.01
 * GXk = NAND(RUN, Dk)
 XMG0P1 GX0  RUN  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG0P2 GX0  D0   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
