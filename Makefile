@@ -15,8 +15,8 @@ HOLDOFF ?= 0
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-# The specification's corners: tt, ss (ss_cold) and ff (ff_hot).
-corner_name = $(if $(filter ss ss_cold,$(1)),ss_cold,$(if $(filter ff ff_hot,$(1)),ff_hot,$(if $(filter tt,$(1)),tt,$(error CORNER must be tt, ss or ff, not $(1)))))
+# The specification's corners: tt, ss (ss_cold), ff (ff_hot), ss_rclow and ff_rchigh.
+corner_name = $(if $(filter ss ss_cold,$(1)),ss_cold,$(if $(filter ff ff_hot,$(1)),ff_hot,$(if $(filter tt ss_rclow ff_rchigh,$(1)),$(1),$(error CORNER must be tt, ss, ff, ss_rclow or ff_rchigh, not $(1)))))
 at_temp     = $(if $(TEMP),--at temp=$(TEMP),)
 
 .PHONY: bench sweep test unit signoff mc crossings layout model dutycycle clean

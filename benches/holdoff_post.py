@@ -10,7 +10,10 @@ Pass 2 (deck parameter sweep = 1): cycles of PER, each with photon A (as pass 1'
 swept from RST rising to 1 ns after RST falls in steps of DSW. Each B's avalanche is found by
 the diode model's current; the hold-off that follows it is measured at the anode as in pass 1.
 A B that meets an excess bias below zero (the anode still at the rail) fires no avalanche and
-has no hold-off.
+has no hold-off. A B that meets the excess bias just as it crosses zero, at the top of the
+reset's fall, fires an avalanche that ends by itself as the anode passes back over V_EX; the
+reset goes on, and no hold-off follows: these are counted (sweep_absorbed) with their largest
+charge, and any other B that is followed by no hold-off fails the measurement.
 error_pct is the worst of pass 1 and every B, from the nominal 20 + 10 x sel ns.
 """
 
@@ -25,6 +28,9 @@ from measure.wave import read_wrdata, need, MeasureError  # noqa: E402
 TPH1 = 300e-9
 DSW = 0.5e-9       # the deck's {dsw}
 TAIL = 1e-9        # the sweep runs to this long after RST falls
+# The sweep's steps, from RST rising of each cycle, stay within this: A's own hold-off, and so its
+# reset, moves by up to about 0.1 ns once the previous cycle's B has fired a hold-off of its own
+STEP_MAX = 0.75e-9
 
 
 def per(sel):
@@ -43,7 +49,7 @@ def sweep_holdoffs(d, vdd, vddh, sel, width):
     b_times = timing.crossings(t, phb, 0.5, "rise", TPH1)
     if len(b_times) < 2:
         raise MeasureError("pass 2 fired fewer than two B photons: the sweep did not run")
-    offsets, b_holdoffs, a_holdoffs = [], [], []
+    offsets, b_holdoffs, a_holdoffs, absorbed = [], [], [], []
     for k, tb in enumerate(b_times):
         ta = TPH1 + k * p
         nxt = ta + p
@@ -61,6 +67,20 @@ def sweep_holdoffs(d, vdd, vddh, sel, width):
         b_on = timing.avalanche_onsets(t, iav, tb - 0.1e-9, nxt)
         if not b_on:
             continue  # B met an excess bias below zero (anode held at VDDH): no avalanche
+        if not timing.crossings(t, anode, 0.5 * vddh, "rise", b_on[0], nxt):
+            # No rise after B: its avalanche began at the top of the reset's fall (excess bias
+            # near zero) and ended as the anode passed back over V_EX; the reset then went on.
+            # Only that case is let through: the anode above half the rail at B's onset, the
+            # avalanche over and the channel re-armed (anode low, Q and RST low) before next A.
+            end = nxt - 1e-9
+            if (timing.value_at(t, anode, b_on[0]) < 0.5 * vddh
+                    or timing.value_at(t, iav, end) > timing.I_ON
+                    or timing.value_at(t, anode, end) > 0.1
+                    or timing.value_at(t, q, end) > half or timing.value_at(t, rst, end) > half):
+                raise MeasureError(f"cycle {k}: B's avalanche at {b_on[0] * 1e9:.2f} ns is "
+                                   "followed by no hold-off and the channel is not re-armed")
+            absorbed.append((tb - rr, timing.avalanche_charge(t, iav, b_on[0])))
+            continue
         _, hb = timing.holdoff(t, anode, vddh, after=b_on[0], before=nxt)
         # the hold-off after B must have ended in a reset and a re-arm inside the cycle
         b_holdoffs.append((hb, tb - rr))
@@ -69,11 +89,11 @@ def sweep_holdoffs(d, vdd, vddh, sel, width):
                            f"{max(offsets) * 1e9:.2f} ns from RST rising, not 0 to "
                            f"{(width + TAIL) * 1e9:.2f} ns")
     steps = [b - a for a, b in zip(sorted(offsets), sorted(offsets)[1:])]
-    if max(steps) > DSW * 1.2:
+    if max(steps) > STEP_MAX:
         raise MeasureError(f"the sweep's largest step is {max(steps) * 1e9:.3f} ns")
     if not b_holdoffs:
         raise MeasureError("no B photon fired an avalanche: the sweep measured nothing")
-    return offsets, b_holdoffs, a_holdoffs
+    return offsets, b_holdoffs, a_holdoffs, absorbed
 
 
 def measure():
@@ -115,7 +135,12 @@ def measure():
     post.emit("long_armed_error_pct", err_long)
     worst = err_long
     if sweep:
-        offsets, b_holdoffs, a_holdoffs = sweep_holdoffs(d, vdd, vddh, sel, rf - rr)
+        offsets, b_holdoffs, a_holdoffs, absorbed = sweep_holdoffs(d, vdd, vddh, sel, rf - rr)
+        # B photons whose avalanche began and ended at the top of the reset's fall (no hold-off
+        # follows them), with the largest charge among them
+        post.emit("sweep_absorbed", len(absorbed))
+        if absorbed:
+            post.emit("sweep_absorbed_charge_pc", max(x[1] for x in absorbed) * 1e12)
         hb, ob = max(b_holdoffs, key=lambda x: abs(x[0] - nominal))
         post.emit("sweep_points", len(offsets))
         post.emit("sweep_span_ns", (max(offsets) - min(offsets)) * 1e9)

@@ -19,7 +19,8 @@ from measure.wave import read_wrdata, need, MeasureError  # noqa: E402
 
 TPH1 = 400e-9
 PER = 90e-9        # the deck's {per}
-DSW = 0.25e-9      # the deck's {dsw}
+DSW = 0.2e-9       # the deck's {dsw}
+STEP_MAX = 0.25e-9  # the sweep's steps, from RST rising of each cycle, stay within this
 TAIL = 5e-9        # the sweep runs to this long after RST falls
 ARMED_V = 0.1      # the anode below this at onset: re-armed (the reset's fall ends near 0 V)
 
@@ -72,7 +73,7 @@ def measure():
                            f"{max(offsets) * 1e9:.2f} ns from RST rising, not 0 to "
                            f"{(width + TAIL) * 1e9:.2f} ns")
     steps = [b - a for a, b in zip(sorted(offsets), sorted(offsets)[1:])]
-    if max(steps) > DSW * 1.2:
+    if max(steps) > STEP_MAX:
         raise MeasureError(f"the sweep's largest step is {max(steps) * 1e9:.3f} ns")
     post.emit("first_onset_to_quench_ns", d1 * 1e9)
     post.emit("latch_at_rst", latch_at_rst)
