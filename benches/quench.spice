@@ -4,7 +4,7 @@ Lecquen quench: avalanche onset to anode at 90 % of VDDH, long-armed and across 
 * reset (RST) rises and falls. Pass 2 runs cycles of {per}: in each, photon A at the same point
 * as pass 1's, then photon B at A + (RST rising in pass 1) + k x {dsw} in cycle k, so that B sweeps
 * from RST rising to 5 ns after RST falls in steps of {dsw} (R9: the reset's tail and the anode's
-* fall; 0.2 ns, so that the steps stay within 0.25 ns although A's reset moves by up to 0.07 ns
+* fall; 0.15 ns, so that the steps stay within 0.25 ns although A's reset moves by up to 0.07 ns
 * once the previous cycle's B has fired a hold-off of its own). A comes from a pulse of period
 * {per}, B from one of period {per} + {dsw}. The post script reads every avalanche's onset (the
 * diode model's current) and prints the worst onset to quench over pass 1 and the sweep, with
@@ -14,7 +14,7 @@ Lecquen quench: avalanche onset to anode at 90 % of VDDH, long-armed and across 
 .include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
-.param tph1=400n per=90n dsw=0.2n tb=1 nsw=1
+.param tph1=400n per=90n dsw=0.15n tb=1 nsw=1
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
 IIB 0 ibias 10u
@@ -42,7 +42,7 @@ meas tran trr when v(xfe.xch.rst)=$&half rise=1 from=400n
 meas tran trf when v(xfe.xch.rst)=$&half fall=1 from=400n
 * B starts at RST rising and runs to 5 ns after RST falls; the post script checks the coverage
 let tbv = trr - 400n
-let nswv = floor((trf - trr + 5n) / 0.2n) + 2
+let nswv = floor((trf - trr + 5n) / 0.15n) + 2
 let tend = 400n + nswv * 90n + 10n
 alterparam tb = $&tbv
 alterparam nsw = $&nswv

@@ -6,7 +6,10 @@ diode model's current. The figure onset_to_quench_ns is the worst over pass 1, e
 B; B's cases are printed apart: 'falling' (the anode still above ARMED_V at B's onset: the reset
 is taking it down) and 'rearmed' (below ARMED_V: the anode is down, the reset maybe still on),
 each with the largest avalanche charge. Q does not tell the two apart: the comparator is preset
-to Q = 0 from the reset's start (R9). Also printed: latch_at_rst (DR1), the sweep's coverage and the hold-off after each B.
+to Q = 0 from the reset's start (R9). A B that meets the anode above 90 % of the rail, at the top
+of the reset's fall, fires an avalanche at an excess bias near zero that ends by itself: it is
+counted apart ('absorbed'), with its largest charge, where it ends within ABSORB_MAX. Also
+printed: latch_at_rst (DR1), the sweep's coverage and the hold-off after each B.
 """
 
 import os
@@ -19,10 +22,11 @@ from measure.wave import read_wrdata, need, MeasureError  # noqa: E402
 
 TPH1 = 400e-9
 PER = 90e-9        # the deck's {per}
-DSW = 0.2e-9       # the deck's {dsw}
+DSW = 0.15e-9      # the deck's {dsw}
 STEP_MAX = 0.25e-9  # the sweep's steps, from RST rising of each cycle, stay within this
 TAIL = 5e-9        # the sweep runs to this long after RST falls
 ARMED_V = 0.1      # the anode below this at onset: re-armed (the reset's fall ends near 0 V)
+ABSORB_MAX = 2e-9  # an avalanche above 90 % of the rail that ends by itself within this: absorbed
 
 
 def measure():
@@ -45,7 +49,7 @@ def measure():
     b_times = timing.crossings(t, phb, 0.5, "rise", TPH1)
     if len(b_times) < 2:
         raise MeasureError("pass 2 fired fewer than two B photons: the sweep did not run")
-    worst_a, cases = 0.0, {"falling": [], "rearmed": []}
+    worst_a, cases, absorbed = 0.0, {"falling": [], "rearmed": []}, []
     offsets, holdoffs = [], []
     for k, tb in enumerate(b_times):
         ta = TPH1 + k * PER
@@ -62,6 +66,16 @@ def measure():
         if not b_on:
             continue  # B met an excess bias below zero (anode held at VDDH): no avalanche
         onb = b_on[0]
+        ends = timing.crossings(t, iav, timing.I_ON, "fall", onb, nxt)
+        if (timing.value_at(t, anode, onb) >= 0.9 * vddh and ends
+                and ends[0] - onb <= ABSORB_MAX
+                and not timing.crossings(t, anode, 0.9 * vddh, "rise", onb, ends[0])):
+            # B met the anode at the top of the reset's fall, the excess bias near zero, and its
+            # avalanche ended by itself as the anode passed back over V_EX, the anode above 90 %
+            # of the rail all along (no quench was needed): counted apart, with its charge. One
+            # that goes on as the anode falls is measured as every other B.
+            absorbed.append(timing.avalanche_charge(t, iav, onb))
+            continue
         _, db = timing.onset_to_quench(t, iav, anode, vddh, after=onb - 1e-12, before=nxt)
         kind = "falling" if timing.value_at(t, anode, onb) > ARMED_V else "rearmed"
         cases[kind].append((db, timing.avalanche_charge(t, iav, onb), tb - rr))
@@ -91,6 +105,9 @@ def measure():
             post.emit(f"{kind}_worst_offset_ns", ow * 1e9)
             post.emit(f"{kind}_charge_pc", max(x[1] for x in c) * 1e12)
             worst = max(worst, dw)
+    post.emit("absorbed_photons", len(absorbed))
+    if absorbed:
+        post.emit("absorbed_charge_pc", max(absorbed) * 1e12)
     if holdoffs:
         post.emit("sweep_holdoff_error_pct",
                   max(abs(h - 20e-9) for h in holdoffs) / 20e-9 * 100)

@@ -12,7 +12,7 @@ import os
 import sys
 import tomllib
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_rclow", "ff_rchigh")
 
 
 def fmt(x):
