@@ -40,7 +40,9 @@ XMPBP PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.
 XMPBN PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPB  PDB  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMRBP RSTB RST  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRBN RSTB RST  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RSTB nfet 1.5 um (was 2): at the end of a reset RST's fall, quicker once the one-shot's RST pfet
+* shrank, drew RSTB to -0.101 V with 2 um (stress, ss_cold), -0.092 V with 1.5 um
+XMRBN RSTB RST  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * ---- bias-settle timer: SDRV = not PD charges SN through 400 kohm into 0.6 pF (about
 * 150 ns to the first inverter's threshold at tt); PD discharges SN at once (restore).
@@ -202,8 +204,10 @@ XMABK  ab1  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 
 * ab1, ti1, rs1, YB, PRE: 18 fF each. A keeper ties each stack node when its stack is off, but
 * the edges of the gates around still pushed them 0.10-0.12 V past the rails (stress bench, DR14)
 XCAB  ab1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMABP1 ABORTB Q  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMABP2 ABORTB TD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ABORTB's pfets 1 um: its rise (the abort's end) is not timed; at 2 um Q's rise at a reset's end
+* kicked ABORTB to VDD + 0.092 V before it fell (stress, ss_rclow)
+XMABP1 ABORTB Q  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMABP2 ABORTB TD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAOP ABORT ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAON ABORT ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
@@ -242,9 +246,16 @@ XMRSN1 RSTRB REQ  rs1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMRSN2 rs1  ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRSK  rs1  ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCRS  rs1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMRSP1 RSTRB ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMRSP2 RSTRB REQ  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMRSP RSTR RSTRB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RSTRB's pfets 2/0.15 um (were 3/0.25): as much drive, less gate charge. When an avalanche comes
+* as the reset ends, REQ and ABORTB fall together and their pfets' gates drew RSTRB to -0.104 V
+* (stress, ss_rclow). Both sit at VDD on both sides in power-down (no leakage path). The abort's
+* Q to RST_H fall went from 375-392 ps to 339-359 ps there.
+XMRSP1 RSTRB ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSP2 RSTRB REQ  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RSTR pfet 2 um: RSTR's fall is not the fast edge (RSTRB's rise is, at the shifter's MN1); with
+* 4 um RSTRB's fast rise kicked RSTR to VDD + 0.122 V through this pfet's gate before it fell, with
+* 3 um to VDD + 0.113 V (stress, ss_rclow, an abort at the end of a reset)
+XMRSP RSTR RSTRB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRSN RSTR RSTRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- QOUT = Q and RSTB and WDONE (NAND3 + inverter; pin drive 4/2 um). PD is not an input:

@@ -43,7 +43,10 @@ XMLBP2 RSTI RSTN lb1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 * to VDD + 0.41 V; the other order does the same every cycle (RSTN rises after CLR)
 XCLB  lb1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMLBN1 RSTI CLR  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLBN2 RSTI RSTN VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RSTN's nfet holds RSTI at 0 V between resets (the clear's nfet pulls it down) and at set, while
+* RSTN falls: 2 um; RSTN's fall drew RSTI to -0.111 V with 1 um, -0.163 V with 0.42 um, -0.094 V
+* with 2 um and -0.092 V with 3 um (stress, ss_rclow)
+XMLBN2 RSTI RSTN VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clear: CLRB = NOR(ABORT, QLD, TMX, PDW); CLR = not CLRB
 XMCLP0 cl0  ABORT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCLP1 cl1  QLD  cl0  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,8 +69,9 @@ XMCIN  CLR  CLRB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * RSTB (internal complement) and the RST output buffer (drives lq_control, about 20 fF)
 XMRIP  RSTB RSTI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRIN  RSTB RSTI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* RST pfet 3 um: RST's rising edge with 4 um pushed lq_control's rr2 0.1 V over VDD
-XMROP  RST  RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* RST pfet 2 um: RST's rising edge pushed lq_control's rr2 (a node of REQB's pfet stack) 0.1 V over
+* VDD with 4 um and 0.118 V with 3 um (stress, ff_hot)
+XMROP  RST  RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRON  RST  RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- QLD: "Q has been 0 for about 1.6 ns while RST is high" (RC of res_high_po and MIM, so
@@ -79,6 +83,12 @@ XMQAP1 qa1  RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4
 XMQAP2 QLA  Q     qa1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * qa1 held at 0 V while RSTB = 1 (Q's rise with RSTB high drove it 0.27 V over VDD, DR14)
 XMQAK  qa1  RSTB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* qa1: 18 fF. RSTB's fall drew qa1 to -0.133 V before the RSTB pfet pulled it up (stress,
+* ss_rclow); the keeper is no cure (0.42 um: -0.152 V, 2 um: -0.097 V, then -0.109 V once RST's
+* smaller pfet sped up RSTB), the other order was tried first (VDD + 0.38 V, above), and a smaller
+* RSTB pfet (not tried) would add to QLD's RC. qa1 is charged with the cap at RSTB's fall, before
+* QLA has to rise.
+XCQA  qa1  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMQAN1 QLA  Q     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMQAN2 QLA  RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * QLAB: pfet 0.5 um and 18 fF; QLA's fast rise drove QLAB 0.11 V over VDD
@@ -103,7 +113,9 @@ XCT   TN   VSS   sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15
 XMTD   TN   RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTCP  TMXB TN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTCN  TMXB TN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMTEP  TMX  TMXB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TMX pfet 0.5 um: TMX's rise (the 7 ns bound) is not timed to 0.1 ns; at 1 um TMXB's rise at a
+* reset's end kicked TMX to VDD + 0.096 V (stress, ss_rclow)
+XMTEP  TMX  TMXB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMTEN  TMX  TMXB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 .ends lq_oneshot
