@@ -32,16 +32,16 @@
 
 .subckt lq_control Q RST PD PUOFF RLOW QEN QENB RSTR RSTRB QOUT WAKE ABORT PRE VDD VSS
 
-* ---- PDB, RSTB (RSTB nfet 2 um: its falling edge starts QEN falling at the start of a reset;
-* pfet 1 um: with 2 um RSTB overshot VDD by 0.10 V at the end of a reset)
+* ---- PDB, RSTB (RSTB nfet 1.5 um, below: its falling edge starts QEN falling at the start of a
+* reset; pfet 1 um: with 2 um RSTB overshot VDD by 0.10 V at the end of a reset)
 XMPBP PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PDB: nfet 1 um (on in PD) and 32 fF; with PDB's nfet next to RSTRB (below), PD's edge drove PDB
 * 0.11-0.12 V over VDD
 XMPBN PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPB  PDB  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMRBP RSTB RST  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* RSTB nfet 1.5 um (was 2): at the end of a reset RST's fall, quicker once the one-shot's RST pfet
-* shrank, drew RSTB to -0.101 V with 2 um (stress, ss_cold), -0.092 V with 1.5 um
+* RSTB nfet 1.5 um (was 2): once the one-shot's RST pfet went to 2 um, RST's fall at the end of a
+* reset drew RSTB to -0.101 V with 2 um, -0.092 V with 1.5 um (stress, ss_cold)
 XMRBN RSTB RST  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * ---- bias-settle timer: SDRV = not PD charges SN through 400 kohm into 0.6 pF (about
@@ -249,7 +249,7 @@ XCRS  rs1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * RSTRB's pfets 2/0.15 um (were 3/0.25): as much drive, less gate charge. When an avalanche comes
 * as the reset ends, REQ and ABORTB fall together and their pfets' gates drew RSTRB to -0.104 V
 * (stress, ss_rclow). Both sit at VDD on both sides in power-down (no leakage path). The abort's
-* Q to RST_H fall went from 375-392 ps to 339-359 ps there.
+* Q to RST_H fall went from 375-392 ps to 331-351 ps there.
 XMRSP1 RSTRB ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRSP2 RSTRB REQ  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * RSTR pfet 2 um: RSTR's fall is not the fast edge (RSTRB's rise is, at the shifter's MN1); with
