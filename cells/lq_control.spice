@@ -40,8 +40,9 @@ XMPBP PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.
 XMPBN PDB  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCPB  PDB  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMRBP RSTB RST  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* RSTB nfet 1.5 um (was 2): once the one-shot's RST pfet went to 2 um, RST's fall at the end of a
-* reset drew RSTB to -0.101 V with 2 um, -0.092 V with 1.5 um (stress, ss_cold)
+* RSTB nfet 1.5 um (was 2): with the one-shot's sizes of DR14's last round, RST's fall at the end
+* of a reset drew RSTB to -0.101 V with 2 um (-0.085 V before them, ss_rclow), -0.090 V with 1.5 um
+* (stress, ss_cold)
 XMRBN RSTB RST  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * ---- bias-settle timer: SDRV = not PD charges SN through 400 kohm into 0.6 pF (about
