@@ -192,3 +192,20 @@ schematic.
 - **The trip sigma over 50 samples (4.9-5.1 mV) is not the figure over 200 (6.57 mV at tt)** for
   the faster comparator: as noted above, 50 samples do not pin the figure down; `make mc` runs
   300 samples, and its figure stands beside the row in the README.
+- **DR14 after the R9 and R11 changes: 132.8 mV over VDD at ss_rclow** (stress bench; 104-114 mV
+  at the other corners). Three nodes: lq_oneshot's qa1 (-0.133 V as RSTB fell with Q = 1), its
+  RSTI (-0.111 V as RSTN fell at set) and lq_control's RSTR (+122 mV at an abort, RSTRB rising in
+  0.1 ns). On the way:
+  1. Smaller holders on qa1 and RSTI made it worse (0.42 um: -0.152 V and -0.163 V): the dips
+     come from the falling gate edges coupling in, which the holder must absorb, not from the
+     holder's own channel charge. Fix: 18 fF on qa1 (keeper kept at 1 um), the RSTI holder at 2 um.
+  2. Swapping the REQB pfet stack in lq_control moved RST's rising kick onto REQB (+0.165 V at
+     ss_rclow, +0.187 V at ff_hot). Reverted; the one-shot's RST pfet is 2 um instead of 3.
+  3. The RSTR pfet at 2 um (from 4) cured RSTR but lightened RSTRB, which then dipped to -0.104 V
+     when REQ and ABORTB fall together. Fix: RSTRB's pfets at 2/0.15 (same drive, less gate
+     charge); ABORTB's pfets 1 um, control's RSTB nfet 1.5 um, the TMX pfet 0.5 um.
+  The row now reads 97.5-98.8 mV at the five corners: met, with 1-2.5 mV to spare. The worst node
+  is lq_driver's PO1 (-0.099 V): PUG falls from 3.0 to 1.65 V in about 60 ps when the pull-up
+  turns on and XSK does not hold SN, which PO1 follows; XSK also sets where SN trips against the
+  replica (the DR2 interlock), so it was left for the drawn channel's round. The abort's Q to
+  RST_H fall went from 375-392 ps to 331-351 ps (three aborts in the stress run at ss_rclow).
