@@ -46,17 +46,8 @@ def sweep_holdoffs(d, vdd, vddh, sel, width):
     t = w["time"]
     anode, iav, q, rst, phb = need(w, "v(anode)", "v(xd.iav)", "v(xfe.xch.q)", "v(xfe.xch.rst)",
                                    "v(phb)")
-    b_times = timing.crossings(t, phb, 0.5, "rise", TPH1)
-    if len(b_times) < 2:
-        raise MeasureError("pass 2 fired fewer than two B photons: the sweep did not run")
     offsets, b_holdoffs, a_holdoffs, absorbed = [], [], [], []
-    for k, tb in enumerate(b_times):
-        ta = TPH1 + k * p
-        nxt = ta + p
-        # the cycle starts re-armed: Q and RST low just before A
-        if timing.value_at(t, q, ta - 1e-9) > half or timing.value_at(t, rst, ta - 1e-9) > half:
-            raise MeasureError(f"cycle {k}: the channel is not re-armed before photon A "
-                               f"({ta * 1e9:.1f} ns): the cycle is too short")
+    for k, tb, ta, nxt in timing.sweep_cycles(t, phb, q, rst, vdd, TPH1, p):
         _, ha = timing.holdoff(t, anode, vddh, after=ta - 1e-9, before=nxt)
         a_holdoffs.append(ha)
         ona = timing.avalanche_onsets(t, iav, ta - 1e-9, nxt)
@@ -84,13 +75,7 @@ def sweep_holdoffs(d, vdd, vddh, sel, width):
         _, hb = timing.holdoff(t, anode, vddh, after=b_on[0], before=nxt)
         # the hold-off after B must have ended in a reset and a re-arm inside the cycle
         b_holdoffs.append((hb, tb - rr))
-    if min(offsets) > DSW or max(offsets) < width + TAIL - DSW:
-        raise MeasureError(f"the sweep of B covers {min(offsets) * 1e9:.2f} to "
-                           f"{max(offsets) * 1e9:.2f} ns from RST rising, not 0 to "
-                           f"{(width + TAIL) * 1e9:.2f} ns")
-    steps = [b - a for a, b in zip(sorted(offsets), sorted(offsets)[1:])]
-    if max(steps) > STEP_MAX:
-        raise MeasureError(f"the sweep's largest step is {max(steps) * 1e9:.3f} ns")
+    timing.check_sweep(offsets, width + TAIL, DSW, STEP_MAX)
     if not b_holdoffs:
         raise MeasureError("no B photon fired an avalanche: the sweep measured nothing")
     return offsets, b_holdoffs, a_holdoffs, absorbed

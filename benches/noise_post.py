@@ -64,6 +64,23 @@ def finite(name, v):
     return v
 
 
+def comparator_power(sp, name):
+    """Summed noise power of every device of XC but the clamp, in the .noise file `name`."""
+    comp = [n for n in device_totals(sp, COMPARATOR) if n != CLAMP]
+    if not comp:
+        raise MeasureError(f"{name} holds no comparator device's noise")
+    return sum(finite(n, sp[n]) ** 2 for n in comp)
+
+
+def read_on_grid(d, fname, f, other):
+    """An AC wrdata file of the run, which must share the frequency grid f of the file `other`."""
+    ac = read_wrdata(os.path.join(d, fname))
+    fa = ac.get("frequency")
+    if fa is None or len(fa) != len(f) or not np.allclose(fa, f, rtol=1e-6):
+        raise MeasureError(f"{fname} and {other} have different frequency grids")
+    return ac
+
+
 def armed_part(d, temp_k):
     """Spectrum of the compared voltage at the armed point, clamp as a resistor, comparator's
     other devices left out; returns (frequency, spectrum, clamp on-resistance)."""
@@ -79,16 +96,10 @@ def armed_part(d, temp_k):
     # resistors must make noise (known trap): both must show a thermal floor
     if not (np.max(rpass) > 0 and np.max(rbody) > 0):
         raise MeasureError("a resistor makes no noise in .noise (100 kohm path or VREF res_high_po)")
-    comp = [n for n in device_totals(sp, COMPARATOR) if n != CLAMP]
-    if not comp:
-        raise MeasureError("noise_armed.raw holds no comparator device's noise")
-    s_comp = sum(finite(n, sp[n]) ** 2 for n in comp)
+    s_comp = comparator_power(sp, "noise_armed.raw")
 
-    ac = read_wrdata(os.path.join(d, "clamp_ac.txt"))
-    fa = ac.get("frequency")
+    ac = read_on_grid(d, "clamp_ac.txt", f, "noise_armed.raw")
     hcl, zcl = need(ac, "hcl", "zcl")
-    if fa is None or len(fa) != len(f) or not np.allclose(fa, f, rtol=1e-6):
-        raise MeasureError("clamp_ac.txt and noise_armed.raw have different frequency grids")
     gds = 1.0 / zcl[0]
     s_res = 4 * K_B * temp_k * gds * hcl ** 2
     s = tot ** 2 - clamp ** 2 - s_comp + s_res
@@ -110,16 +121,10 @@ def comparator_part(d, f, vdd):
     if ft is None or len(ft) != len(f) or not np.allclose(ft, f, rtol=1e-6):
         raise MeasureError("noise_trip.raw and noise_armed.raw have different frequency grids")
     tot, inp = need(sp, "onoise_spectrum", "inoise_spectrum")
-    comp = [n for n in device_totals(sp, COMPARATOR) if n != CLAMP]
-    if not comp:
-        raise MeasureError("noise_trip.raw holds no comparator device's noise")
-    s_out = sum(finite(n, sp[n]) ** 2 for n in comp)
+    s_out = comparator_power(sp, "noise_trip.raw")
 
-    ac = read_wrdata(os.path.join(d, "trip_ac.txt"))
-    fa = ac.get("frequency")
+    ac = read_on_grid(d, "trip_ac.txt", f, "noise_trip.raw")
     gan, gba = need(ac, "gan", "gba")
-    if fa is None or len(fa) != len(f) or not np.allclose(fa, f, rtol=1e-6):
-        raise MeasureError("trip_ac.txt and noise_trip.raw have different frequency grids")
     # the AC pass must stand at the operating point of the .noise pass: its gain from VN to the
     # output equals .noise's (output noise over input-referred noise)
     h_noise = finite("total", tot) / finite("input-referred", inp)

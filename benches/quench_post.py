@@ -46,18 +46,10 @@ def measure():
     t = w2["time"]
     anode, iav, q, rst, phb = need(w2, "v(anode)", "v(xd.iav)", "v(xfe.xch.q)",
                                    "v(xfe.xch.rst)", "v(phb)")
-    b_times = timing.crossings(t, phb, 0.5, "rise", TPH1)
-    if len(b_times) < 2:
-        raise MeasureError("pass 2 fired fewer than two B photons: the sweep did not run")
+    cycles = timing.sweep_cycles(t, phb, q, rst, vdd, TPH1, PER)
     worst_a, cases, absorbed = 0.0, {"falling": [], "rearmed": []}, []
     offsets, holdoffs = [], []
-    for k, tb in enumerate(b_times):
-        ta = TPH1 + k * PER
-        nxt = ta + PER
-        # the cycle starts re-armed: Q and RST low just before A
-        if timing.value_at(t, q, ta - 1e-9) > half or timing.value_at(t, rst, ta - 1e-9) > half:
-            raise MeasureError(f"cycle {k}: the channel is not re-armed before photon A "
-                               f"({ta * 1e9:.1f} ns): the cycle is too short")
+    for k, tb, ta, nxt in cycles:
         ona, da = timing.onset_to_quench(t, iav, anode, vddh, after=ta - 1e-9, before=nxt)
         worst_a = max(worst_a, da)
         rr = timing.first_crossing(t, rst, half, "rise", ona, nxt, what="RST")
@@ -82,17 +74,11 @@ def measure():
         _, h = timing.holdoff(t, anode, vddh, after=onb, before=nxt)
         holdoffs.append(h)
     width = rf1 - rr1
-    if min(offsets) > DSW or max(offsets) < width + TAIL - DSW:
-        raise MeasureError(f"the sweep of B covers {min(offsets) * 1e9:.2f} to "
-                           f"{max(offsets) * 1e9:.2f} ns from RST rising, not 0 to "
-                           f"{(width + TAIL) * 1e9:.2f} ns")
-    steps = [b - a for a, b in zip(sorted(offsets), sorted(offsets)[1:])]
-    if max(steps) > STEP_MAX:
-        raise MeasureError(f"the sweep's largest step is {max(steps) * 1e9:.3f} ns")
+    timing.check_sweep(offsets, width + TAIL, DSW, STEP_MAX)
     post.emit("first_onset_to_quench_ns", d1 * 1e9)
     post.emit("latch_at_rst", latch_at_rst)
     post.emit("rst_width_ns", width * 1e9)
-    post.emit("sweep_points", len(b_times))
+    post.emit("sweep_points", len(cycles))
     post.emit("sweep_span_ns", (max(offsets) - min(offsets)) * 1e9)
     post.emit("cycle_a_onset_to_quench_ns", worst_a * 1e9)
     worst = max(d1, worst_a)

@@ -247,3 +247,35 @@ def value_at_crossing(t, x, y, level, edge="rise", after=None, before=None, what
     t, x = _check(t, x)
     tc = first_crossing(t, y, level, edge, after, before, what)
     return tc, float(np.interp(tc, t, x))
+
+
+def sweep_cycles(t, phb, q, rst, vdd, t_first, period):
+    """Cycles of a sweep bench (quench, holdoff): photon A at t_first + k x period and photon B
+    from its own pulse source (phb). Returns (k, B's time, A's time, next cycle's start) for each
+    B; fails unless fewer than two B fired or a cycle does not start re-armed (Q and RST low 1 ns
+    before A)."""
+    half = 0.5 * vdd
+    b_times = crossings(t, phb, 0.5, "rise", t_first)
+    if len(b_times) < 2:
+        raise MeasureError("pass 2 fired fewer than two B photons: the sweep did not run")
+    out = []
+    for k, tb in enumerate(b_times):
+        ta = t_first + k * period
+        if value_at(t, q, ta - 1e-9) > half or value_at(t, rst, ta - 1e-9) > half:
+            raise MeasureError(f"cycle {k}: the channel is not re-armed before photon A "
+                               f"({ta * 1e9:.1f} ns): the cycle is too short")
+        out.append((k, tb, ta, ta + period))
+    return out
+
+
+def check_sweep(offsets, span, step, step_max):
+    """B's offsets from RST rising must cover 0 to span (within one nominal step at each end)
+    with no gap over step_max."""
+    if min(offsets) > step or max(offsets) < span - step:
+        raise MeasureError(f"the sweep of B covers {min(offsets) * 1e9:.2f} to "
+                           f"{max(offsets) * 1e9:.2f} ns from RST rising, not 0 to "
+                           f"{span * 1e9:.2f} ns")
+    s = sorted(offsets)
+    gap = max(b - a for a, b in zip(s, s[1:]))
+    if gap > step_max:
+        raise MeasureError(f"the sweep's largest step is {gap * 1e9:.3f} ns")

@@ -246,3 +246,41 @@ def test_value_at_crossing_outside_window_raises():
     q = np.where(t < 5e-9, 1.8, 0.0)
     with pytest.raises(MeasureError, match="Q never crosses"):
         timing.value_at_crossing(t, t, q, 0.9, "fall", after=6e-9, what="Q")
+
+
+def pulse_train(t, starts, width=0.3e-9):
+    y = np.zeros_like(t)
+    for s in starts:
+        y[(t >= s) & (t < s + width)] = 1.0
+    return y
+
+
+def test_sweep_cycles_returns_each_b_with_its_cycle():
+    t = np.arange(0, 400e-9, 0.05e-9)
+    phb = pulse_train(t, [110e-9, 210.2e-9, 310.4e-9])
+    low = np.zeros_like(t)
+    cyc = timing.sweep_cycles(t, phb, low, low, 1.8, 100e-9, 100e-9)
+    assert [c[0] for c in cyc] == [0, 1, 2]
+    assert cyc[1][1] == pytest.approx(210.2e-9, abs=0.06e-9)
+    assert cyc[2][2] == pytest.approx(300e-9) and cyc[2][3] == pytest.approx(400e-9)
+
+
+def test_sweep_cycles_refuses_a_cycle_not_rearmed():
+    t = np.arange(0, 400e-9, 0.05e-9)
+    phb = pulse_train(t, [110e-9, 210.2e-9])
+    q = np.where((t > 190e-9) & (t < 205e-9), 1.8, 0.0)   # Q still high 1 ns before A of cycle 1
+    low = np.zeros_like(t)
+    with pytest.raises(MeasureError, match="cycle 1"):
+        timing.sweep_cycles(t, phb, q, low, 1.8, 100e-9, 100e-9)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        timing.sweep_cycles(t, pulse_train(t, [110e-9]), low, low, 1.8, 100e-9, 100e-9)
+
+
+def test_check_sweep_coverage_and_steps():
+    ok = [0.02e-9 + 0.15e-9 * k for k in range(41)]            # 0.02 to 6.02 ns
+    timing.check_sweep(ok, 6e-9, 0.15e-9, 0.25e-9)
+    gap = ok[:20] + [x + 0.12e-9 for x in ok[20:]]             # one step of 0.27 ns
+    with pytest.raises(MeasureError, match="largest step is 0.270"):
+        timing.check_sweep(gap, 6e-9, 0.15e-9, 0.25e-9)
+    with pytest.raises(MeasureError, match="covers"):
+        timing.check_sweep(ok[:30], 6e-9, 0.15e-9, 0.25e-9)

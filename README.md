@@ -5,14 +5,16 @@ SKY130, for a wrist-worn photoplethysmography (PPG) chip that arms its detector 
 LED flash. A comparator with hysteresis watches the SPAD's anode; when an avalanche lifts it past
 the trip point, a tristate driver of 3.3 V devices drives the anode to the 3.3 V rail, taking the
 excess bias below zero; an RC hold-off of 20, 30, 40 or 50 ns then ends in a reset that pulls the
-anode back to ground and re-arms the diode. One QOUT pulse leaves per quench. The technique is the
+anode back to ground and re-arms the diode. An avalanche that starts during the reset ends the
+reset at once and is quenched like any other. One QOUT pulse leaves per quench. The technique is the
 one of *An eight-channel APD quenching circuit ASIC* (section "Integrated version"): a two-stage
 comparator whose hysteresis is set by the ratio of positive-feedback to diode-connected loads, an
 RC delay ending in a signal-recovery inverter, a tristate quench driver and a reset transistor.
 
-This is the first cut: every block is hand-written SPICE on the kit's devices, simulated as a
-schematic. There is no layout, no Verilog-A model and no gate-and-count logic yet; those parts,
-and every row that needs them, stand in `signoff/pending`.
+This is the first cut with its review closed on the schematic (issue 6: five corners, where
+transistor and passive corners cross too): every block is hand-written SPICE on the kit's
+devices, simulated as a schematic. There is no layout, no Verilog-A model and no gate-and-count
+logic yet; those parts, and every row that needs them, stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -20,15 +22,16 @@ and every row that needs them, stand in `signoff/pending`.
 IBIAS -[lq_bias]-- VBN, VREF (shared with a second channel; PDALL powers it down)
                       |
 ANODE -+-[clamp]->[lq_comparator]- Q ->[lq_control]- QOUT ->
-       |          (own mirror, PD)  |   ^   |  |
-       |                            v   |   |  +- QEN/QENB, RSTR/RSTRB
-       |                     [lq_holdoff]   |        |
-       |                      RC taps, SEL1:0, recovery inverter, one-shot RST
+       |          (own mirror, PD,  |   ^   |  |
+       |           preset PRE)      |   |   |  +- QEN/QENB, RSTR/RSTRB, ABORT, PRE
+       |                            v   |   |        |
+       |      [lq_holdoff] RC taps, SEL1:0, 5/8 VDD ratio comparator -> TRIP
+       |      [lq_oneshot] TRIP -> RST latch, ends on Q low, ABORT or a 7 ns bound
        |                                            v
        |                      [lq_level_shifter] x2 (1.8 V -> VDDH, fast falling edge used)
        |                                            |
-       +-[lq_driver: pre-buffer, interlock, pull-up to VDDH]<-+ PUOFF (sensed back)
-       +-[lq_reset: nfet_g5v0d10v5 to VSS, gate RSTG from the interlock]
+       +-[lq_driver: pre-buffer, interlock, pull-up to VDDH, strong-pulse timer]<-+ PUOFF, RLOW
+       +-[lq_reset: strong nfet_g5v0d10v5 pulse (RSTS), weak holder (RSTG)]
 ```
 
 Pins of `lq_frontend` (`cells/lq_frontend.spice`): ANODE, IBIAS (10 uA bench current into the pin),
@@ -82,11 +85,14 @@ and the bench also prints its base-10 logarithm.
 Two commands do all of it on a fresh machine of this project's kind (ngspice, the SKY130 kit
 under `$PDK_ROOT` and `signoff` installed):
 
-    make bench        # the whole channel against the diode model at tt (CORNER=ss|ff, TEMP=0..70)
+    make bench        # the whole channel against the diode model at tt
+                      # (CORNER=ss|ff|ss_rclow|ff_rchigh, TEMP=0..70)
     make test         # measurement tests (pytest), then the whole sign-off run
 
-`make sweep HOLDOFF=3` runs one hold-off setting; `make layout`, `make model` and `make dutycycle`
-are not built yet and say so. `.ci/run` installs what the tests import (pytest, NumPy, in a venv
+`make sweep HOLDOFF=3` runs one hold-off setting; `make mc` the trip point over 300 mismatch
+samples and `make crossings` the remaining crossings of transistor and passive corners
+(`signoff/crossings.toml`), both outside CI; `make layout`, `make model` and `make dutycycle` are
+not built yet and say so. `.ci/run` installs what the tests import (pytest, NumPy, in a venv
 of its own) and calls `make test`.
 
 ## Sign-off
@@ -100,11 +106,13 @@ built, with its figure and reason; `.ci/run` prints that list.
 ## Repository
 
 - `cells/`: one block a file (lq_bias, lq_comparator, lq_level_shifter, lq_driver, lq_reset,
-  lq_holdoff, lq_control) and the wrappers lq_channel and lq_frontend that the decks include.
+  lq_holdoff, lq_oneshot, lq_control) and the wrappers lq_channel and lq_frontend that the decks
+  include.
 - `benches/`: the diode bench model (`spad.spice`), one ngspice deck per row and its post script.
 - `measure/`: the Python that reads the waveforms (crossings, onset-to-quench, hold-off, edge
   counts, overlaps, averages, the stress bench's netlist walk); `tests/` tests it on waveforms
   built with known answers, and holds the planted faults (`tests/faults/`).
-- `signoff/`: the configuration, the locked limits' copy and the pending list.
+- `signoff/`: the configuration, the locked limits' copy, the pending list and
+  `crossings.toml` (the corners outside the locked five, run by `make crossings`).
 - `docs/`: `review.md` (each design-review finding and the row that shows it fixed),
   `failures.md` (each design failure met, its cause and fix).

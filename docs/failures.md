@@ -172,8 +172,9 @@ schematic.
   0.5 ns), and the quench sweep's 0.32-0.33 ns at ff_rchigh, 3.0 V (limit 0.25 ns), so the post
   scripts refused the run. Cause: once the previous cycle's B has fired a hold-off of its own, A's
   reset comes 0.07 ns earlier (the hold-off carries a trace of the last event), so the offsets of
-  B from A's reset jump once in the sweep. Fix: the quench sweep steps 0.2 ns (every step within
-  0.25 ns); the hold-off sweep's check allows 0.75 ns.
+  B from A's reset jump once in the sweep. Fix: the quench sweep steps 0.15 ns (a 0.2 ns step plus
+  the 0.07 ns jump would make 0.27 ns, over the 0.25 ns check); the hold-off sweep's check
+  allows 0.75 ns.
 - **The hold-off bench failed at ss_cold, code 3, 0 C with "anode never rises after B".** A photon
   B met the anode just as it fell through V_EX at the start of the reset: the latch set at an
   excess bias of nearly zero, the avalanche (0.18 pC) ended as the anode passed back over V_EX,
