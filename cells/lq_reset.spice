@@ -1,8 +1,8 @@
 * lq_reset: the reset devices of the Lecquen channel, two thick-oxide nfets from ANODE to VSS.
 *
 * Ports
-*   RSTS   in   0/VDDH  gate of the strong device: a pulse of about 0.5 ns at the start of each
-*                       reset (lq_driver), which takes the anode from VDDH to below trip-
+*   RSTS   in   0/VDDH  gate of the strong device: a short pulse at the start of each reset (its
+*                       width is set in lq_driver), which takes the anode from VDDH to below trip-
 *   RSTG   in   0/VDDH  gate of the weak device: on for the whole reset, it holds the anode at 0 V
 *   ANODE  io           the SPAD anode
 *   VSS                 ground and substrate

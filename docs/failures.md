@@ -186,13 +186,15 @@ schematic.
   from 2.15 to 1.92 ns at ss_cold, 3.0 V (quench bench); the level shifter and the driver were
   not resized in this issue. The stretch row quench_delay_2ns reads it.
 - **The comparator's faster first stage costs hysteresis under mismatch.** The trip bench's
-  hysteresis is 24.7-35.2 mV at the corners, but one of 300 mismatch samples read 41.6 mV, and
-  the hysteresis_mc row (30 samples at tt) reads down to 18.0 mV: the half keeper and the
-  throttled pull-up make the trip points more sensitive to the loads' mismatch. The row is a
-  stretch row (the specification's hysteresis row is itself a stretch); it is listed, not met.
+  hysteresis is 24.7-35.1 mV at the corners, but the hysteresis_mc row (30 samples at tt) reads
+  down to 18.0 mV, and `make mc` (300 samples at tt) spreads it over 11.9-48.8 mV with 37 samples
+  outside 20-40 mV: the half keeper and the throttled pull-up make the trip points more
+  sensitive to the loads' mismatch. The row is a stretch row (the specification's hysteresis row
+  is itself a stretch); it is listed, not met.
 - **The trip sigma over 50 samples (4.9-5.1 mV) is not the figure over 200 (6.57 mV at tt)** for
   the faster comparator: as noted above, 50 samples do not pin the figure down; `make mc` runs
-  300 samples, and its figure stands beside the row in the README.
+  300 samples, and its figure (6.81 mV, 1.2 mV under the limit) stands beside the row in the
+  README.
 - **DR14 after the R9 and R11 changes: 132.8 mV over VDD at ss_rclow** (stress bench; 104-114 mV
   at the other corners). Three nodes: lq_oneshot's qa1 (-0.133 V as RSTB fell with Q = 1), its
   RSTI (-0.111 V as RSTN fell at set) and lq_control's RSTR (+122 mV at an abort, RSTRB rising in
