@@ -212,3 +212,34 @@ schematic.
   turns on and XSK does not hold SN, which PO1 follows; XSK also sets where SN trips against the
   replica (the DR2 interlock), so it was left for the drawn channel's round. The abort's Q to
   RST_H fall went from 375-392 ps to 331-351 ps (three aborts in the stress run at ss_rclow).
+- **Where fast pfets meet slow nfets at 0 C the channel locks into aborted resets** (`make
+  crossings`, quench bench at fs, 0 C, res and cap low, 3.0 V, and res and cap high at 3.6 V: "the
+  channel is not re-armed before photon A"; at res and cap high, 3.0 V, a step of the sweep came
+  out 0.306 ns and a hold-off 146 % long). A debug copy of the quench deck at fs, res and cap low,
+  0 C, 3.0 V, saving the level-down nodes, shows the cause: RLOW and PUOFF are brought down to
+  1.8 V by a thick nfet with its gate at VDD (XLD, XO1 in lq_driver), which passes the VDDH side's
+  high only to VDD - Vt of the thick device, 0.73 V there; the thin inverter behind it (a 2 um
+  pfet over a 1 um nfet) reads 0.73 V as low, so RLOW stays above 1.4 V for 18 ns and above 0.9 V for
+  33 ns after the reset has ended, and the keeper that would lift the node is gated by RLOW itself. A reset that follows
+  within that time (a photon soon after re-arm, code 0) finds TD set at once by the stale RLOW,
+  ABORT rises with Q = 1 before the pull-up has let go, and every later reset is aborted the same
+  way: the anode stays at VDDH and the channel is dead. A scratch deck of the level-down alone
+  (outside the repository; DB stepped from 0 V to 3.0 V, VDD 1.62 V, 10 fF on RLOW) gave RLOW's
+  fall 1.9 ns at tt, 0.3 ns at sf 0 C and ff 70 C, 18 ns at ss 0 C, 24 ns at fs 70 C, and none at
+  fs 0 C; a 2, 3 or 4 um inverter nfet does not cure fs 0 C (the node stays at 0.69-0.74 V). So
+  the locked corners' ss_cold and ss_rclow have a stale RLOW for about 18 ns too, within a code-0
+  hold-off; their runs pass, but with little to spare. Not fixed in issue 6 (found by its last
+  run): the fix is to set the level-down nodes from the 1.8 V side between resets (a thin pfet on
+  each node gated by a 1.8 V signal that is low while the pull-up is asked or no reset is, so
+  the keepers take over), which touches lq_driver's DR14 node PO1; it stays in
+  `signoff/pending` (`crossings`).
+- **At sf, 0 C, res and cap high, the hold-off's comparator fires TRIP as it wakes** (`make
+  crossings`, holdoff bench: all eight runs refused, "RC node against VTH never crosses"; the
+  quench bench there reads its sweep's hold-off 75-76 % short). pass1 of the holdoff run at code
+  0, 3.0 V shows TRIP rising about 1.2 ns after the RC starts, with RCN at 0.1 V against VTH at
+  1.04 V: the reset follows at once, a hold-off of about 2 ns. The start-up race noted above (the lvt
+  mirror driving OUT up before the A2-A3 path pulls it down) comes back where the nfets are slow,
+  the lvt pfets fast and the res_high_po tail at its high end: OUT is let go (RUNBD falling)
+  before the tail's current has settled the pair. Not fixed in issue 6 (found by its last run):
+  OUT must be held until the pair has settled at the slowest nfet corner, or the down path given
+  a start; it stays in `signoff/pending` (`crossings`).
