@@ -226,7 +226,9 @@ schematic.
   way: the anode stays at VDDH and the channel is dead. A scratch deck of the level-down alone
   (outside the repository; DB stepped from 0 V to 3.0 V, VDD 1.62 V, 10 fF on RLOW) gave RLOW's
   fall 1.9 ns at tt, 0.3 ns at sf 0 C and ff 70 C, 18 ns at ss 0 C, 24 ns at fs 70 C, and none at
-  fs 0 C; a 2, 3 or 4 um inverter nfet does not cure fs 0 C (the node stays at 0.69-0.74 V). So
+  fs 0 C; a 2, 3 or 4 um inverter nfet does not cure fs 0 C (the node stays at 0.69-0.74 V), and
+  a weak inverter pfet (0.42/0.5 over a 2 or 3 um nfet) still leaves 18-21 ns there while RLOW's
+  rise, which releases the comparator's preset, comes 0.5-1 ns later: sizing alone is no fix. So
   the locked corners' ss_cold and ss_rclow have a stale RLOW for about 18 ns too, within a code-0
   hold-off; their runs pass, but with little to spare. Not fixed in issue 6 (found by its last
   run): the fix is to set the level-down nodes from the 1.8 V side between resets (a thin pfet on
