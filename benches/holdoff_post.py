@@ -60,16 +60,17 @@ def sweep_holdoffs(d, vdd, vddh, sel, width):
             continue  # B met an excess bias below zero (anode held at VDDH): no avalanche
         if not timing.crossings(t, anode, 0.5 * vddh, "rise", b_on[0], nxt):
             # No rise after B: its avalanche began at the top of the reset's fall (excess bias
-            # near zero) and ended as the anode passed back over V_EX; the reset then went on.
-            # Only that case is let through: the anode above half the rail at B's onset, the
-            # avalanche over and the channel re-armed (anode low, Q and RST low) before next A.
+            # near zero) and ended by itself as the anode passed back over V_EX; the reset then
+            # went on. Only that case is let through, as the quench bench counts it (timing.
+            # self_ended: above 90 % of the rail, over within timing.ABSORB_MAX), with the channel
+            # re-armed (anode low, Q and RST low) before the next A.
             end = nxt - 1e-9
-            if (timing.value_at(t, anode, b_on[0]) < 0.5 * vddh
-                    or timing.value_at(t, iav, end) > timing.I_ON
+            if (not timing.self_ended(t, iav, anode, 0.9 * vddh, b_on[0], nxt)
                     or timing.value_at(t, anode, end) > 0.1
                     or timing.value_at(t, q, end) > half or timing.value_at(t, rst, end) > half):
                 raise MeasureError(f"cycle {k}: B's avalanche at {b_on[0] * 1e9:.2f} ns is "
-                                   "followed by no hold-off and the channel is not re-armed")
+                                   "followed by no hold-off, yet it did not end by itself at the "
+                                   "top of the rail with the channel re-armed after it")
             absorbed.append((tb - rr, timing.avalanche_charge(t, iav, b_on[0])))
             continue
         _, hb = timing.holdoff(t, anode, vddh, after=b_on[0], before=nxt)

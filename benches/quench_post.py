@@ -8,8 +8,9 @@ is taking it down) and 'rearmed' (below ARMED_V: the anode is down, the reset ma
 each with the largest avalanche charge. Q does not tell the two apart: the comparator is preset
 to Q = 0 from the reset's start (R9). A B that meets the anode above 90 % of the rail, at the top
 of the reset's fall, fires an avalanche at an excess bias near zero that ends by itself: it is
-counted apart ('absorbed'), with its largest charge, where it ends within ABSORB_MAX. Also
-printed: latch_at_rst (DR1), the sweep's coverage and the hold-off after each B.
+counted apart ('absorbed'), with its largest charge, where it ends within timing.ABSORB_MAX
+(timing.self_ended, as the holdoff bench counts it). Also printed: latch_at_rst (DR1), the
+sweep's coverage and the hold-off after each B.
 """
 
 import os
@@ -26,7 +27,6 @@ DSW = 0.15e-9      # the deck's {dsw}
 STEP_MAX = 0.25e-9  # the sweep's steps, from RST rising of each cycle, stay within this
 TAIL = 5e-9        # the sweep runs to this long after RST falls
 ARMED_V = 0.1      # the anode below this at onset: re-armed (the reset's fall ends near 0 V)
-ABSORB_MAX = 2e-9  # an avalanche above 90 % of the rail that ends by itself within this: absorbed
 
 
 def measure():
@@ -58,10 +58,7 @@ def measure():
         if not b_on:
             continue  # B met an excess bias below zero (anode held at VDDH): no avalanche
         onb = b_on[0]
-        ends = timing.crossings(t, iav, timing.I_ON, "fall", onb, nxt)
-        if (timing.value_at(t, anode, onb) >= 0.9 * vddh and ends
-                and ends[0] - onb <= ABSORB_MAX
-                and not timing.crossings(t, anode, 0.9 * vddh, "rise", onb, ends[0])):
+        if timing.self_ended(t, iav, anode, 0.9 * vddh, onb, nxt):
             # B met the anode at the top of the reset's fall, the excess bias near zero, and its
             # avalanche ended by itself as the anode passed back over V_EX, the anode above 90 %
             # of the rail all along (no quench was needed): counted apart, with its charge. One

@@ -75,6 +75,9 @@ def count_edges(t, y, level, edge="rise", after=None, before=None):
 # a moment (tens of uA) before it settles back at 0, and that is no avalanche.
 I_ON = 1e-3
 I_FULL = 0.5
+# An avalanche that ends by itself within this, the anode near the top of the rail, needed no
+# quench (self_ended): the sweep benches count it apart
+ABSORB_MAX = 2e-9
 
 
 def avalanche_onsets(t, iav, after=None, before=None):
@@ -103,6 +106,16 @@ def avalanche_charge(t, iav, onset):
     tt = np.concatenate(([onset], t[keep], [end]))
     yy = np.concatenate(([np.interp(onset, t, iav)], iav[keep], [np.interp(end, t, iav)]))
     return float(np.trapezoid(yy, tt) * 1e-3)
+
+
+def self_ended(t, iav, anode, top, onset, before, max_len=ABSORB_MAX):
+    """True for an avalanche that needed no quench: the anode at or above `top` at its onset, its
+    current back below I_ON within max_len (and before `before`), and the anode not rising
+    through `top` in between (the sweep benches' photon that meets the anode at the top of the
+    reset's fall, at an excess bias near zero)."""
+    ends = crossings(t, iav, I_ON, "fall", onset, before)
+    return bool(value_at(t, anode, onset) >= top and ends and ends[0] - onset <= max_len
+                and not crossings(t, anode, top, "rise", onset, ends[0]))
 
 
 def onset_to_quench(t, iav, anode, rail, after=None, before=None):
@@ -252,7 +265,7 @@ def value_at_crossing(t, x, y, level, edge="rise", after=None, before=None, what
 def sweep_cycles(t, phb, q, rst, vdd, t_first, period):
     """Cycles of a sweep bench (quench, holdoff): photon A at t_first + k x period and photon B
     from its own pulse source (phb). Returns (k, B's time, A's time, next cycle's start) for each
-    B; fails unless fewer than two B fired or a cycle does not start re-armed (Q and RST low 1 ns
+    B; fails if fewer than two B fired or a cycle does not start re-armed (Q and RST low 1 ns
     before A)."""
     half = 0.5 * vdd
     b_times = crossings(t, phb, 0.5, "rise", t_first)

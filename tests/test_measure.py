@@ -284,3 +284,20 @@ def test_check_sweep_coverage_and_steps():
         timing.check_sweep(gap, 6e-9, 0.15e-9, 0.25e-9)
     with pytest.raises(MeasureError, match="covers"):
         timing.check_sweep(ok[:30], 6e-9, 0.15e-9, 0.25e-9)
+
+
+def test_self_ended_only_at_the_top_of_the_rail_and_short():
+    t = np.arange(0, 20e-9, 0.01e-9)
+    # an avalanche from 5 to 6 ns (1 ns) while the anode stays at 2.95 V of a 3 V rail
+    iav = np.where((t > 5e-9) & (t < 6e-9), 2.0, 0.0)
+    top = np.full_like(t, 2.95)
+    assert timing.self_ended(t, iav, top, 2.7, 5e-9, 20e-9)
+    # the same avalanche with the anode low at its onset: a quench was needed
+    low = np.where(t < 5.5e-9, 0.2, 3.0)
+    assert not timing.self_ended(t, iav, low, 2.7, 5e-9, 20e-9)
+    # one that lasts 3 ns is over ABSORB_MAX
+    long = np.where((t > 5e-9) & (t < 8e-9), 2.0, 0.0)
+    assert not timing.self_ended(t, long, top, 2.7, 5e-9, 20e-9)
+    # the anode dips and rises back through the top before the avalanche ends
+    dip = np.where((t > 5.2e-9) & (t < 5.6e-9), 2.0, 2.95)
+    assert not timing.self_ended(t, iav, dip, 2.7, 5e-9, 20e-9)
