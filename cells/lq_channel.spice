@@ -20,6 +20,10 @@ CWRG RSTG VSS 10f
 CWRS RSTS VSS 10f
 * VREF: this channel's share of the line from lq_bias, about 100 um
 CWREF VREF VSS 15f
+* PUOFF and RLOW: lq_driver's level-downs to lq_control, about 70 um each (without them PUOFF, a
+* small node, rose 0.10 V over VDD as PO1 followed SN's 70 ps rise, stress bench, tt)
+CWPO PUOFF VSS 10f
+CWRL RLOW VSS 10f
 XCMP ANODE VREF VBN PD PRE Q VDD VSS lq_comparator
 XHLD Q RSTB SEL0 SEL1 PD WAKE TRIP VDD VSS lq_holdoff
 XOS TRIP Q ABORT PD WAKE RST RSTB VDD VSS lq_oneshot
@@ -30,6 +34,6 @@ XCTL Q RST PD PUOFF RLOW QEN QENB RSTR RSTRB QOUT WAKE ABORT PRE VDD VSS lq_cont
 * QEN_H and RSTB_H are not used.
 XLSQ QEN QENB QEN_H QENB_H VDDH VSS lq_level_shifter
 XLSR RSTRB RSTR RSTB_H RST_H VDDH VSS lq_level_shifter
-XDRV QENB_H RST_H ANODE RSTG RSTS PUOFF RLOW VDDH VDD VSS lq_driver
+XDRV QENB_H RST_H RSTR QENB ANODE RSTG RSTS PUOFF RLOW VDDH VDD VSS lq_driver
 XRES RSTS RSTG ANODE VSS lq_reset
 .ends lq_channel

@@ -11,6 +11,10 @@
 *   RSTS    out  0/VDDH  gate of lq_reset's strong device, a pulse of about 0.6-0.9 ns at its start
 *   PUOFF   out  0/VDD   1 = pull-up sensed off
 *   RLOW    out  0/VDD   1 = the strong pulse is over, the weak device holds
+*   RSTR    in   0/VDD   lq_control's reset request (1 = reset asked): while it is 0, RLOW's
+*                        level-down is pulled to its idle state (RLOW = 0)
+*   QENB    in   0/VDD   lq_control's QENB (0 = pull-up asked): while it is 0, PUOFF's level-down
+*                        is pulled to its idle state (PUOFF = 0)
 *   VDDH, VDD, VSS
 *
 * Interlock (DR2), by construction: the pull-up's gate PUG = NAND(WANT, ALLOW) can fall only while
@@ -22,7 +26,7 @@
 * on, both reset gates low. Static current: leakage only.
 * Junction geometry (ad, as, pd, ps): 0.29 um end diffusions, 0.5 um shared inner stripes;
 * estimates until the layout is drawn.
-.subckt lq_driver QENB_H RST_H ANODE RSTG RSTS PUOFF RLOW VDDH VDD VSS
+.subckt lq_driver QENB_H RST_H RSTR QENB ANODE RSTG RSTS PUOFF RLOW VDDH VDD VSS
 * pre-buffer: QENB_H -> A1 -> A2 -> WANT -> PUG, each stage about 3-4x the last; every stage is
 * skewed for the quench edge (A1 up, A2 down, WANT up, PUG down); the opposite (turn-off) edges
 * are slower but only delay the reset, which waits for the pull-up to be sensed off anyway
@@ -46,9 +50,8 @@ XG2N GX ALLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 nf=4 ad=12.00 as=1
 * XPU: the tristate pull-up. Its data is always 1 (anode to VDDH), so the tristate reduces to one
 * switched pfet; a series enable device would double its width for no function. 200 um: anode to
 * 90 % of VDDH within 0.65 ns of QENB_H falling at ss_cold, 3.0 V, with the avalanche's help
-* PUG's wire to the pull-up's 20 fingers and the replica, about 100 um: a hand estimate, dropped
-* once this block is drawn and extracted
-CWPUG PUG VSS 15f
+* PUG's wire to the pull-up's 20 fingers and the replica is in the drawn block's extraction
+* (about 42 fF in all on PUG; the hand estimate it replaced was 15 fF to VSS)
 XPU ANODE PUG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=50.00 as=50.80 pd=210.00 ps=230.16
 * pull-up sensed off: XSR is a 1/25 replica of XPU (same gate, same source); XSD, enabled only when
 * the pull-up is not asked (A2 high), pulls SN low once XSR, and so XPU, carries less than XSD can
@@ -93,6 +96,13 @@ XLD  DB  VDD DBL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XLK  DBL RLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLRP RLOW DBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLRN RLOW DBL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XLI: the pass nfet alone lifts DBL only to about VDD - Vt(thick) and, at fs 0 C and 1.62 V, to
+* about 0.73 V, below the inverter's threshold: RLOW stayed 1 for 18 ns to always after a reset and
+* the next reset aborted at once (crossings). While no reset is asked (RSTR = 0) this pfet takes
+* DBL to VDD; at the end of a reset it meets the pass nfet for the 0.3-1 ns until DB rises, so it
+* is small (0.42/0.25, about 10x weaker than XLD) and RLOW only falls a little early, once the
+* reset is no longer asked, which lq_control ignores (TD is cleared by REQ)
+XLI  DBL RSTR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * R1B = not R1, a small copy of RSTG's command that enables the ALLOW sense without RSTG's delay
 XRBP R1B R1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRBN R1B R1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,4 +130,7 @@ XO1  SN  VDD PO1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XOK  PO1 PUOFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XO3P PUOFF PO1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XO3N PUOFF PO1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XOI: as XLI for PUOFF: while the pull-up is asked (QENB = 0) PO1 is taken to VDD; PUOFF may
+* fall before SN has risen, which lq_control ignores (PRE needs the reset asked)
+XOI  PO1 QENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends lq_driver

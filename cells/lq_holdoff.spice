@@ -98,20 +98,26 @@ XMD3N2 D3   S0B  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 p
 * and the fixed part; each cap is scaled so that the longest and the shortest hold-off lie
 * equally about nominal, counting about 52 fF of fixed parasitics on RCN (switch junctions, the
 * resistor's poly cap, the comparator's gate); with the reset and comparator of R9 and R7 the
-* caps are 6.98 / 9.88 / 12.12 / 14.01 um square: -25.5..+25.5 % at codes 0..3 for the
-* long-armed photon (holdoff bench, sweep 0, every corner at 0 and 70 C).
+* caps were 6.98 / 9.88 / 12.12 / 14.01 um square: -25.5..+25.5 % at codes 0..3 for the
+* long-armed photon (holdoff bench, sweep 0, every corner at 0 and 70 C), Q to TRIP 16.35 /
+* 26.14 / 35.86 / 45.49 ns at tt. The drawn block (layout/lq_holdoff.py) adds about 26 fF of
+* wiring on RCN (the unselected caps' bottom plates to substrate, the cap column) and 1.2 ns in
+* the comparator's inner wiring: +22 % at code 0, +9 % at code 3 with those caps. Sized for the
+* drawn block, they are 5.70 / 8.94 / 11.30 / 13.31 um square, which bring the extracted block's
+* Q to TRIP to within 0.3 % of those tt delays (signoff/lq_holdoff.toml, blk_holdoff, all four
+* codes); the schematic alone is now short of them.
 XMB0   CB0  D0   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX0   RCN  GX0  CB0  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XC0   RCN  CB0  sky130_fd_pr__cap_mim_m3_1 w=6.98 l=6.98
+XC0   RCN  CB0  sky130_fd_pr__cap_mim_m3_1 w=5.70 l=5.70
 XMB1   CB1  D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX1   RCN  GX1  CB1  VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
-XC1   RCN  CB1  sky130_fd_pr__cap_mim_m3_1 w=9.88 l=9.88
+XC1   RCN  CB1  sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 XMB2   CB2  D2   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX2   RCN  GX2  CB2  VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
-XC2   RCN  CB2  sky130_fd_pr__cap_mim_m3_1 w=12.12 l=12.12
+XC2   RCN  CB2  sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30
 XMB3   CB3  D3   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX3   RCN  GX3  CB3  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC3   RCN  CB3  sky130_fd_pr__cap_mim_m3_1 w=14.01 l=14.01
+XC3   RCN  CB3  sky130_fd_pr__cap_mim_m3_1 w=13.31 l=13.31
 * GXk = NAND(RUN, Dk)
 XMG0P1 GX0  RUN  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG0P2 GX0  D0   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -154,12 +160,17 @@ XCDB  VTH  VSS  sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
 * RUN switches, diode-connected pfet loads, and the two diodes' currents compared at OUT (up:
 * x2 copy of A1's; down: x1 copy of A2's through an nfet mirror of x2). OUT starts at 0 V and
 * moves when the currents cross, at RCN = VTH, with no swing from a rail to a mirror's level
-* first (a mirror-loaded pair took 4 ns to slew that). Tail about 13 uA at tt while running.
+* first (a mirror-loaded pair took 4 ns to slew that). Tail about 25 uA at tt while running.
 * lvt pfets: a standard pfet's 1 V drop would leave the pair no headroom at 1.62 V. Small
 * diodes (0.42/0.35) and a low OUT load keep the delay from crossing to TRIP at 0.55-1.2 ns
 * for the RC node's 13-40 mV/ns over the corners (block runs); cross-coupled loads were tried
 * for speed and were slower (their hysteresis added 20-50 mV).
-XRT   ct   VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=30
+* tail 15 um (was 30): about twice the current while running. At code 3, where the RC node
+* climbs slowest, the delay from the crossing to TRIP fell from 2.90 to 1.97 ns at fs, 70 C (the
+* corner whose hold-off was longest, +30.1 %), and at sf, 70 C TRIP came 1.09 ns before the
+* crossing instead of 0.81 (holdoff bench, vddh 3.0, long-armed photon); the pair draws it only
+* while RUN = 1
+XRT   ct   VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=15
 * pair 2/0.25 (0.5 um2 a device). A weak sister at VTH on each side (0.42/1, about 5 % of the
 * tail each) keeps A1's diode carrying current while RCN is low: a dark A1 was lifted 0.16 V
 * over VDD by RCN's rise through MI1's gate-drain capacitance (DR14, stress bench, tt); a
@@ -195,9 +206,15 @@ XMH1P  A1   RUND  LS  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XMH2N  A2   RUNBD LS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMH2P  A2   RUND  LS  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMH3   A3   RUNB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* RUNBD = not RUN, RUND = not RUNBD; OUT is held at 0 V until RUNBD falls
-XMDAP  RUNBD RUN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDAN  RUNBD RUN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* RUNBD = not LS, RUND = not RUNBD; OUT is held at 0 V until RUNBD falls. RUNBD is taken from LS
+* itself, through an inverter whose threshold is high (weak long nfet), so that A1, A2 and OUT are
+* let go only once LS is near VDD: taken from RUN, they were let go with LS at 0.6 V at sf, 0 C
+* (RUNB's slow fall turns XMLS on late); as LS rose on, A1's direct copy into OUT ran ahead of
+* A2's path through the nfet mirror A3 and fired TRIP 1.2 ns into the hold-off (crossings,
+* sf_rchigh_0). Let go at LS high, A2 falls at once and A1 slowly (its weak sister only), so the
+* down path leads.
+XMDAP  RUNBD LS   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDAN  RUNBD LS   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDBP  RUND RUNBD VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDBN  RUND RUNBD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * RUNBD, RUND: 18 fF each; with only small gates on them, RUN's edge drove them 0.16 V past the

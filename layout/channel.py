@@ -1,4 +1,4 @@
-"""Lecquen channel layout: the analog leaf blocks drawn with klayout.db on sky130A.
+"""Lecquen channel layout: the device functions and the driver of the drawn leaf blocks (sky130A).
 
 Run by `make layout` with $PYTHON_EXE (it has the klayout module):
 
@@ -319,6 +319,20 @@ def dev_cells(ly):
     return cells
 
 
+# The drawn leaf blocks, one file each beside this one (layout/<cell>.py, as cells/ has one
+# block a file); each defines draw_<cell>(ly) with the device functions above.
+BLOCKS = ["lq_bias", "lq_comparator", "lq_level_shifter", "lq_driver", "lq_reset", "lq_holdoff", "lq_oneshot"]
+
+
+def write(c, out):
+    """Write one cell and its tree to OUTDIR/<name>.gds."""
+    one = db.Layout()
+    one.dbu = 0.001
+    top = one.create_cell(c.name)
+    top.copy_tree(c.c)
+    one.write(os.path.join(out, c.name + ".gds"))
+
+
 def main(argv):
     if len(argv) < 2:
         sys.exit("usage: channel.py OUTDIR [CELL ...]")
@@ -329,20 +343,21 @@ def main(argv):
     os.makedirs(out, exist_ok=True)
     ly = db.Layout()
     ly.dbu = 0.001
-    cells = {}
-    cells.update(dev_cells(ly))
-    want = argv[2:] or sorted(cells)
+    devs = dev_cells(ly)
+    want = argv[2:] or sorted(devs) + BLOCKS
     for name in want:
-        if name not in cells:
+        if name in devs:
+            write(devs[name], out)
+        elif name in BLOCKS:
+            mod = __import__(name)
+            one = db.Layout()
+            one.dbu = 0.001
+            write(getattr(mod, "draw_" + name)(one), out)
+        else:
             sys.exit("channel.py: no cell named %s" % name)
-        c = cells[name]
-        one = db.Layout()
-        one.dbu = 0.001
-        top = one.create_cell(name)
-        top.copy_tree(c.c)
-        one.write(os.path.join(out, name + ".gds"))
     print("channel.py: wrote %s to %s" % (", ".join(want), out))
 
 
 if __name__ == "__main__":
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     main(sys.argv)

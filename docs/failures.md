@@ -245,3 +245,35 @@ schematic.
   before the tail's current has settled the pair. Not fixed in issue 6 (found by its last run):
   OUT must be held until the pair has settled at the slowest nfet corner, or the down path given
   a start; it stays in `signoff/pending` (`crossings`).
+
+## The crossings' three misses, repaired (issue 7)
+
+- **fs, 0 C: the stale level-down (above).** Fix: a small thin pfet on each level-down node, from
+  the 1.8 V side (lq_driver XLI on DBL, gate RSTR; XOI on PO1, gate QENB; two new ports that
+  lq_channel wires from lq_control). While no reset is asked, DBL is taken to VDD and RLOW falls;
+  while the pull-up is asked, PO1 is taken to VDD and PUOFF falls; the keepers then hold. Quench
+  bench at fs_rclow_0, 3.0 V (`signoff sim signoff/crossings.toml quench`): 3.20 ns worst over the
+  sweep, where the run had been refused.
+- **PUOFF 0.10 V over VDD (stress, tt), after that fix.** With XOI holding PO1 at VDD, PO1 no
+  longer overshot, but PUOFF did: 100.6 mV over VDD (limit 100) when SN rose 3 V in 70 ps and PO1
+  followed it through XO1, coupling into PUOFF through the inverter's gate-drain capacitance. PUOFF
+  and RLOW had no wire between lq_driver and lq_control in lq_channel, unlike the other nets between
+  blocks; with 10 fF each (about 70 um of wire, dropped once the channel is drawn) the stress bench
+  at tt reads 88.4 mV.
+- **sf, 0 C: the hold-off comparator fired as it woke (above).** A copy of the holdoff run with
+  lq_holdoff's inner nodes saved showed RUNBD falling, and A1, A2 and OUT let go, with LS only at
+  0.6 V: RUNB falls slowly at slow nfets, so XMLS turns on late, and as LS rose on, A1's direct copy
+  into OUT ran ahead of A2's path through the nfet mirror. Fix: RUNBD is taken from LS through an
+  inverter with a high threshold (1/0.25 pfet over a 0.42/0.5 nfet), so A1 and A2 are let go with
+  LS near VDD; A2 then falls at once and A1 slowly, and the down path leads. sf_rchigh_0, code 0,
+  3.0 V, long-armed photon: +15.4 %, where every run had been refused.
+- **fs, 70 C, res and cap high: hold-off +30.1 % at code 3 (long-armed).** The holdoff runs at
+  every crossing and locked corner (codes 0 and 3, long-armed photon) put the spread in the ratio
+  comparator's delay after the crossing: 2.9-3.2 ns at fs, -0.5 to -0.8 ns at sf (TRIP before the
+  crossing), about 1 ns at ss and ff; at code 3 the RC node climbs slowest, so the comparator's low
+  gain there costs most. Tried: the output mirrors as two fingers of the diodes' width each (the
+  same narrow-width threshold): worse, 3.72 ns at fs. Kept: the tail resistor halved (30 to 15 um,
+  twice the current while running): 1.97 ns at fs, 70 C. With the sweep of photons across the reset,
+  fs_rchigh_70 at 3.0 V reads 28.1 / 29.1 / 29.3 / 29.3 % at codes 0-3 and sf_rclow_0 25.4-28.0 %
+  (holdoff bench, all four codes): met, with under 1 % to spare at fs, 70 C. The comparator's
+  gain at the slow-p corners is what a later change should raise.
