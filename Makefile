@@ -36,7 +36,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off: the drawn cells first (make layout), then every configuration: the one-device
-# cells, each drawn block alone (signoff/lq_*.toml), then the channel (signoff/lecquen.toml).
+# cells (their drawing only: DRC, LVS and extraction; they have no row, so that run ends
+# SIGNOFF PARTIAL), each block alone (signoff/lq_*.toml), then the channel (signoff/lecquen.toml).
 # Each stage's time is printed; the first configuration that fails stops the run.
 BLOCK_CONFIGS := $(sort $(wildcard signoff/lq_*.toml))
 CONFIGS := signoff/devices.toml $(BLOCK_CONFIGS) $(CONFIG)
@@ -46,7 +47,8 @@ signoff:
 	  echo "stage make layout: $$(( $$(date +%s) - s )) s"
 	@for cfg in $(CONFIGS); do \
 	  s=$$(date +%s); \
-	  signoff run $$cfg || { echo "stage $$cfg: failed after $$(( $$(date +%s) - s )) s"; exit 1; }; \
+	  if [ $$cfg = signoff/devices.toml ]; then only="--only lock,drc,lvs,pex"; else only=""; fi; \
+	  signoff run $$cfg $$only || { echo "stage $$cfg: failed after $$(( $$(date +%s) - s )) s"; exit 1; }; \
 	  echo "stage $$cfg: $$(( $$(date +%s) - s )) s"; \
 	done
 

@@ -277,3 +277,45 @@ schematic.
   fs_rchigh_70 at 3.0 V reads 28.1 / 29.1 / 29.3 / 29.3 % at codes 0-3 and sf_rclow_0 25.4-28.0 %
   (holdoff bench, all four codes): met, with under 1 % to spare at fs, 70 C. The comparator's
   gain at the slow-p corners is what a later change should raise.
+
+## Drawing the leaves (issue 7)
+
+- **Device functions on one-device cells** (signoff/devices.toml): the first cut failed DRC on a
+  tap 0.29 um high (licon.7: the tap must pass its contact by 0.12 um one way; taps are 0.41 um
+  high now), met1 pieces under 0.083 um2 on single-contact gates and taps (m1.6; stretched to 0.4
+  um), the poly contact 0.2 um from p diffusion (licon.9 + psdm.5a: the gate bar sits 0.19 um
+  from the diffusion now), rpm narrower than 1.27 um on a 0.35 um resistor, and two thick-oxide
+  markers 0.6 um apart (hvi.2a: one marker over neighbours). LVS failed only where a test cell
+  left a two-finger device's sources unjoined.
+- **lq_level_shifter, lq_driver**: nfet implants 0.35 um apart (nsdm.1: one implant over the
+  row); MIM plates too near other met3 (capm.2b, 1.2 um; Magic's capm.11, 1.34 um); a met3 via
+  pad under 0.24 um2 (m3.6); a gate via pad 0.12 um from a source stripe (m1.2); two drops of
+  one net 0.145 um apart whose via2s merged (via2.1a); the level-down pass nfets' source strap
+  drawn off their diffusion (an LVS open). lq_driver's hand load on PUG (CWPUG, an ideal
+  capacitor, which LVS refuses) was dropped: the drawn PUG carries about 42 fF of wiring.
+- **lq_comparator**: the first drawing read 0.84 ns at tt against 0.52 on the schematic (and 19.0
+  mV of hysteresis): about 9 fF of wire on node B (a long route to the pfets at the top), dummies
+  tied to A and B (doubling their drain junctions) and load fingers of half width. Fix: dummies
+  on CS and VSS, the loads as single fingers of the schematic's widths with the halves crossed,
+  the second stage beside the loads: 0.649 ns at tt. Load fingers of half width (for a strict
+  common centroid) cut the hysteresis from 30.7 to 17.3 mV: not used.
+- **lq_bias**: VREF's resistor drawn as four contacted segments extracted 57.6 um against 61.1
+  (LVS compares a resistor's length here), and equal segments would add three heads (+5 % on
+  VREF): it is one device folded in four legs (each bend counts 2.4 um). The reference diode and
+  its copy split into 1 um fingers moved IBIAS's pin by 21 mV and the comparator's tail from 90 to
+  99.5 uA: kept at the schematic's 2 um fingers.
+- **lq_holdoff**: the first floor plan (caps in a row above the routing channel, CBk and RCN
+  through the channel) put 72-82 fF of wiring on RCN: +78 % on the Q-to-TRIP delay at code 0. A
+  full met4 top plate adds about 0.1 fF/um2 across each cap in the extraction; a met4 strip over a
+  row of via3s does not (1.5 fF against 9.3 fF on a 10 um cap). With the caps and their switches
+  in one array, the comparator in one cluster on short local met3, and RCN on one met4 line, the
+  drawn block was still +22.2 % (code 0) and +8.8 % (code 3) slower than the schematic at tt:
+  about 2.6 ns from RCN and the caps' bottom plates (1.4 ns of it the three unselected plates to
+  substrate, which layout cannot remove) and 1.2 ns from the comparator's inner nodes (OUT alone
+  costs 0.13 ns per fF). Fix: the four caps resized for the drawn block (5.70 / 8.94 / 11.30 /
+  13.31 um from 6.98 / 9.88 / 12.12 / 14.01), Q to TRIP within 0.3 % of the earlier tt delays
+  at all four codes; the channel's hold-off on the drawn leaves, long-armed photon, sweep 0:
+  -23.4..+24.1 % (code 0) over the five corners at 0 and 70 C.
+- **lq_oneshot**: one net a track and the caps away from their devices slowed the pulse's end by
+  46 %; packed tracks, caps beside their columns and strip top plates brought it to +19 % (8.54
+  ns against 7.16 at tt): still outside the block row's window (pending).

@@ -46,7 +46,7 @@ the named corner.
 | R3 | PD, PDALL, SEL0 and SEL1 reach the channel through the kit's sky130_fd_sc_hd__buf_2 powered from VDD (`benches/drive.spice`, included by every channel deck), not from ideal sources. | Every bench of the spec run; the sign-off notes that buf_2 is simulated from the kit's SPICE. | done |
 | R4 | Hand-estimated wire loads on Q (20 fF), QENB_H and RST_H (8 fF each), RSTG and RSTS (10 fF each), VREF (15 fF) and PUG (15 fF, in lq_driver) beside the anode's 0.2 pF (`cells/lq_channel.spice`, about 0.13 fF per um); each goes when its block is drawn and extracted. | Every bench of the spec run carries them. | done (estimates until issue 7) |
 | R5 | rearm_margin is trip- less the anode's peak after re-arm, trip- read in the same run and sample (slow ramps within the first hold-off), at least 100 mV. Own rows at tt over 30 fixed-seed samples: `rearm_margin_mc`, `holdoff_mc` (codes 0 and 3) and `hysteresis_mc` (stretch). `make mc` runs trip_sigma over 300 samples. | Row `rearm_margin`: least per corner 183 mV at tt, 194 at ss_cold, 165 at ff_hot, 141 at ss_rclow, 224 at ff_rchigh. `rearm_margin_mc`: 170-199 mV over the 30 samples. `holdoff_mc`: 0.23-8.95 % over 2 x 30 samples. `hysteresis_mc`: 18.0-37.1 mV, sample 15 under 20 mV. `make mc` (300 samples at tt, run on the cells of commit 4607e72): trip sigma 6.81 mV (50-sample row: 4.89 mV); hysteresis 11.9-48.8 mV, 37 of 300 samples outside 20-40 mV. | met; hysteresis_mc (stretch) missed, in `signoff/pending` |
-| R6 | `make crossings` (`signoff/crossings.toml`): quench, retrigger, holdoff and wake at sf and fs with res and cap both high and both low at 0 and 70 C, ss at 70 C and ff at 0 C, both VDDH ends; outside CI. | `signoff sim signoff/crossings.toml` per bench (what `make crossings` runs, split by bench and corner to use the cores; from commit 2aa3048, whose cells and decks are those of 4607e72; 2026-12-24), 12 corners x both VDDH: retrigger (48 runs) and wake (24) met every row (rearm_margin at least 143.9 mV, sf_rclow_0; reset_after_q at least 1.41 ns, ff_rclow_0; wake 252 ns, wake_photon 258 ns and wake_holdoff 29.6 %, all at fs_rchigh_70, 3.0 V). quench (24 runs; the figures read from each run's post.log, as the first run was stopped before its table and sf_rchigh's four runs were re-run): 2.51-3.76 ns where measured (worst ss_rchigh_70, 3.0 V); refused at fs_rclow_0 3.0 V and fs_rchigh_0, both VDDH. holdoff (96 runs): 12.96-28.3 % at sf_rclow, sf_rchigh_70, fs_rclow_70, fs_rchigh_0 codes 1-3, ss at 70 C and ff at 0 C; 29.2-31.3 % at fs_rchigh_70 (6 over 30 %, the first cut's +46.5 % there); 59-151 % at fs_rclow_0 codes 0-2 and refused at fs_rchigh_0 code 0 (the channel locks into aborted resets at fs, 0 C); refused at all of sf_rchigh_0 (the hold-off comparator fires as it wakes). Causes in `docs/failures.md`. | three misses, in `signoff/pending` (`crossings`); not fixed in this issue |
+| R6 | `make crossings` (`signoff/crossings.toml`): quench, retrigger, holdoff and wake at sf and fs with res and cap both high and both low at 0 and 70 C, ss at 70 C and ff at 0 C, both VDDH ends; outside CI. | `signoff sim signoff/crossings.toml` per bench (what `make crossings` runs, split by bench and corner to use the cores; from commit 2aa3048, whose cells and decks are those of 4607e72; 2026-12-24), 12 corners x both VDDH: retrigger (48 runs) and wake (24) met every row (rearm_margin at least 143.9 mV, sf_rclow_0; reset_after_q at least 1.41 ns, ff_rclow_0; wake 252 ns, wake_photon 258 ns and wake_holdoff 29.6 %, all at fs_rchigh_70, 3.0 V). quench (24 runs; the figures read from each run's post.log, as the first run was stopped before its table and sf_rchigh's four runs were re-run): 2.51-3.76 ns where measured (worst ss_rchigh_70, 3.0 V); refused at fs_rclow_0 3.0 V and fs_rchigh_0, both VDDH. holdoff (96 runs): 12.96-28.3 % at sf_rclow, sf_rchigh_70, fs_rclow_70, fs_rchigh_0 codes 1-3, ss at 70 C and ff at 0 C; 29.2-31.3 % at fs_rchigh_70 (6 over 30 %, the first cut's +46.5 % there); 59-151 % at fs_rclow_0 codes 0-2 and refused at fs_rchigh_0 code 0 (the channel locks into aborted resets at fs, 0 C); refused at all of sf_rchigh_0 (the hold-off comparator fires as it wakes). Causes in `docs/failures.md`. Issue 7 repaired the three (`docs/failures.md`, "The crossings' three misses, repaired") and re-ran parts of it on the schematic, with the repairs in but before lq_holdoff's caps were resized for its drawn block (the cells of commit d0f2fab otherwise; the fs_rchigh_0 quench already without lq_driver's CWPUG): quench at fs_rclow_0 3.0 V (3.20 ns) and fs_rchigh_0 (3.35 / 3.06 ns); holdoff at all twelve corners for codes 0 and 3 (long-armed photon) and with the sweep at fs_rchigh_70 and sf_rclow_0 (all codes, at most 29.3 %), sf_rchigh_0 and ff_rclow_0 (codes 0 and 3, at most 27.8 %). Not re-run: the rest of `make crossings`, and any crossing on the drawn blocks. | the three misses repaired where re-run; the whole run stays in `signoff/pending` (`crossings`) |
 | R7 | Comparator faster on both edges (smaller pair and loads, 90 uA tail, a stronger second-stage pull-up throttled by the input while the anode is held, a half keeper on its first output). | Quench bench, first onset to quench at ss_cold, 3.0 V: 2.15 ns before, 1.91 ns in the spec run. The aim of 1.8 ns is not reached: the shifter and driver were not resized. | no row lost; aim not reached (`quench_delay_2ns` in `signoff/pending`) |
 | R8 | The pdcurrent bench prints `ipd_with_bias_na`, the power-down current with IBIAS counted (no limit), beside the row, which excludes the diode's passive path; the README's notes say what flows where. | pdcurrent in the spec run: `pd_current` 8.98 nA at ff_hot (VDD and VDDH, the passive path taken out), `ipd_with_bias_na` 10009 nA (IBIAS, 10 uA, flows into lq_bias's diode while PD = 1). | done |
 | R9 | The avalanche ends the reset: a strong 96 um pulse takes the anode down, then a weak 12 um holder, against which an avalanche holds the anode above trip+; the comparator is preset during the pulse (PRE) and decides again at its end, and Q = 1 then drops the reset request at once under the interlock (ABORT). The quench bench sweeps photon B from RST rising to 5 ns after RST falls in 0.15 ns steps, one cycle an offset; `onset_to_quench_ns` is the worst of the long-armed photon and the sweep, falling and re-armed printed apart with their charge. | Row `quench_delay` in the spec run, worst per corner (falling / re-armed, vddh 3.0 V): 3.19 / 2.71 ns at tt, 3.54 / 3.05 at ss_cold, 2.81 / 2.32 at ff_hot, 3.40 / 2.97 at ss_rclow, 3.18 / 2.75 at ff_rchigh (3.6 V is faster at each corner); charge up to 9.13 pC falling, 7.95 pC re-armed; before the repair 9.2 ns falling and 6.9 ns re-armed at ss_cold. Rows `held`, `reset_after_q` and `spurious` met. | met (the 2 ns stretch is not) |
