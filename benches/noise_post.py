@@ -33,15 +33,49 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure import post  # noqa: E402
+from measure import post, netlist  # noqa: E402
 from measure.wave import MeasureError, read_raw, read_wrdata, need  # noqa: E402
 
 K_B = 1.380649e-23
 FC = 1.0 / (2 * math.pi * 0.65e-9)   # comparator bandwidth used as the noise weight, Hz
 T_RAMP = 2.5e-6                      # start of the rising ramp in the deck (rest level just before)
-CLAMP = "onoise.m.xc.xcl.msky130_fd_pr__nfet_g5v0d10v5"
+HV_NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 # the comparator's devices (instance XC of the decks) in ngspice's per-device noise vectors
 COMPARATOR = re.compile(r"^onoise(\.m|_r|\.r|_)?\.?xc\.")
+
+
+def clamp_and_vref_resistor(d, sp):
+    """The noise vectors of the sense clamp (every nfet_g5v0d10v5 of lq_comparator with a
+    source or drain on ANODE: one device on the schematic, its fingers in an extraction) and of
+    the body of VREF's res_high_po in lq_bias (VREF to VSS), found in the run's netlist
+    (cells.spice), whose instance names differ between the schematic and an extraction."""
+    path = os.path.join(d, "cells.spice")
+    if not os.path.exists(path):
+        raise MeasureError("no cells.spice in the run folder: the clamp and VREF's resistor "
+                           "cannot be found")
+    with open(path) as f:
+        subckts, _ = netlist.parse(f.read())
+    for cell in ("lq_comparator", "lq_bias"):
+        if cell not in subckts:
+            raise MeasureError(f"cells.spice holds no subcircuit {cell}")
+    clamps = []
+    for line in subckts["lq_comparator"][1]:
+        tok = line.split()
+        if len(tok) > 5 and tok[5].lower() == HV_NFET and "anode" in (tok[1].lower(),
+                                                                        tok[3].lower()):
+            clamps.append(f"onoise.m.xc.{tok[0].lower()}.msky130_fd_pr__nfet_g5v0d10v5")
+    res = []
+    for line in subckts["lq_bias"][1]:
+        tok = line.split()
+        if (len(tok) > 4 and tok[4].lower().startswith("sky130_fd_pr__res_high_po")
+                and {tok[1].lower(), tok[2].lower()} == {"vref", "vss"}):
+            pre = f"onoise_r.xb.{tok[0].lower()}."
+            res += [n for n in sp if n.startswith(pre) and n.endswith(".rbody")]
+    if not clamps:
+        raise MeasureError("lq_comparator has no nfet_g5v0d10v5 on ANODE (the sense clamp)")
+    if len(res) != 1:
+        raise MeasureError(f"VREF's res_high_po body: {len(res)} noise vectors found, not one")
+    return clamps, res[0]
 
 
 def trapz(y, x):
@@ -64,9 +98,9 @@ def finite(name, v):
     return v
 
 
-def comparator_power(sp, name):
+def comparator_power(sp, name, clamps):
     """Summed noise power of every device of XC but the clamp, in the .noise file `name`."""
-    comp = [n for n in device_totals(sp, COMPARATOR) if n != CLAMP]
+    comp = [n for n in device_totals(sp, COMPARATOR) if n not in clamps]
     if not comp:
         raise MeasureError(f"{name} holds no comparator device's noise")
     return sum(finite(n, sp[n]) ** 2 for n in comp)
@@ -88,27 +122,27 @@ def armed_part(d, temp_k):
     f = sp.get("frequency")
     if f is None:
         raise MeasureError("noise_armed.raw: no frequency vector")
-    tot, clamp, rpass, rbody = need(sp, "onoise_spectrum", CLAMP, "onoise_rpass",
-                                    "onoise_r.xb.xr.rbody")
-    for name, v in (("total", tot), ("clamp", clamp), ("100 kohm path", rpass),
-                    ("VREF res_high_po", rbody)):
+    clamps, rname = clamp_and_vref_resistor(d, sp)
+    tot, rpass, rbody = need(sp, "onoise_spectrum", "onoise_rpass", rname)
+    for name, v in (("total", tot), ("100 kohm path", rpass), ("VREF res_high_po", rbody)):
         finite(name, v)
+    clamp2 = sum(finite(n, v) ** 2 for n, v in zip(clamps, need(sp, *clamps)))
     # resistors must make noise (known trap): both must show a thermal floor
     if not (np.max(rpass) > 0 and np.max(rbody) > 0):
         raise MeasureError("a resistor makes no noise in .noise (100 kohm path or VREF res_high_po)")
-    s_comp = comparator_power(sp, "noise_armed.raw")
+    s_comp = comparator_power(sp, "noise_armed.raw", clamps)
 
     ac = read_on_grid(d, "clamp_ac.txt", f, "noise_armed.raw")
     hcl, zcl = need(ac, "hcl", "zcl")
     gds = 1.0 / zcl[0]
     s_res = 4 * K_B * temp_k * gds * hcl ** 2
-    s = tot ** 2 - clamp ** 2 - s_comp + s_res
+    s = tot ** 2 - clamp2 - s_comp + s_res
     if np.min(s) < 0:
         raise MeasureError("armed spectrum with the clamp replaced is negative somewhere")
-    return f, s, 1.0 / gds
+    return f, s, 1.0 / gds, clamps
 
 
-def comparator_part(d, f, vdd):
+def comparator_part(d, f, vdd, clamps):
     """The comparator's own noise (every device of XC but the clamp) at the trip point, referred
     to the anode by the first stage's gain; returns (spectrum, low-frequency gain, anode)."""
     op = read_wrdata(os.path.join(d, "trip_op.txt"))
@@ -121,7 +155,7 @@ def comparator_part(d, f, vdd):
     if ft is None or len(ft) != len(f) or not np.allclose(ft, f, rtol=1e-6):
         raise MeasureError("noise_trip.raw and noise_armed.raw have different frequency grids")
     tot, inp = need(sp, "onoise_spectrum", "inoise_spectrum")
-    s_out = comparator_power(sp, "noise_trip.raw")
+    s_out = comparator_power(sp, "noise_trip.raw", clamps)
 
     ac = read_on_grid(d, "trip_ac.txt", f, "noise_trip.raw")
     gan, gba = need(ac, "gan", "gba")
@@ -160,8 +194,8 @@ def measure():
     temp_k = post.param("temp") + 273.15
     vdd = post.param("vdd")
 
-    f, s_armed, ron = armed_part(d, temp_k)
-    s_comp, gain0, v_op = comparator_part(d, f, vdd)
+    f, s_armed, ron, clamps = armed_part(d, temp_k)
+    s_comp, gain0, v_op = comparator_part(d, f, vdd, clamps)
     w = 1.0 / (1.0 + (f / FC) ** 4)
     m0_armed = trapz(s_armed * w, f)
     m0_comp = trapz(s_comp * w, f)

@@ -319,3 +319,23 @@ schematic.
 - **lq_oneshot**: one net a track and the caps away from their devices slowed the pulse's end by
   46 %; packed tracks, caps beside their columns and strip top plates brought it to +19 % (8.54
   ns against 7.16 at tt): still outside the block row's window (pending).
+- **The channel on its drawn leaves misses three rows** (sign-off run of commit d0f2fab's cells,
+  every leaf but lq_control extracted, the wiring between blocks still estimated): quench_delay
+  4.28 ns at ss_cold, 3.0 V (a photon while the reset takes the anode down; 3.54 ns on the
+  schematic): every drawn stage is a little slower (comparator +0.18 ns, driver +0.07 ns, shifter
+  +0.02 ns at ss_cold) and the drawn one-shot's reset is longer; holdoff 31.8 % at ss_cold, 0 C,
+  code 0 (the sweep; the fixed part 8.3 ns); stress 212-238 mV at lq_holdoff's divider switch,
+  whose gate PDW dips to -0.18 V at the wake's end. Not fixed in this session: each stands in
+  `signoff/pending` with its figure. The same run's quench sweep printed one hold-off 99.8 % off
+  nominal at ss_cold, 3.6 V (`sweep_holdoff_error_pct`, not a row): its pass2 waveform shows the
+  anode crossing VDDH/2 twice within 30 ps at 7275.9 ns, while an avalanche on the re-armed anode
+  lifts it slowly (1.78 V, then 2.01 V 0.14 ns later) before the pull-up takes it to VDDH; the
+  quench post script took that pair of crossings for a hold-off. Not yet mended in the post
+  script.
+- **The noise bench's post script could not read the drawn comparator** (CI run of bf15edd:
+  trip_margin_sigma and false_trigger_rate not measured at any corner): it named the sense clamp
+  and VREF's resistor by their schematic instances (xc.xcl, xb.xr), and the extraction splits the
+  clamp into two fingers (x5, x47) and renumbers the resistor (x1). Fix: benches/noise_post.py
+  finds them in the run's netlist (the nfet_g5v0d10v5 of lq_comparator on ANODE, every finger;
+  lq_bias's res_high_po from VREF to VSS). Run again on the five noise folders of that run: 494-665
+  sigma; on the schematic at tt 576.3, as before the change.
