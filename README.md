@@ -115,9 +115,11 @@ Other notes on the run:
   anode's noise, with the comparator's own devices referred to its input; the margin in sigma
   (`trip_margin_sigma`) makes the rate underflow to 0 Hz.
 - CI: `.ci/run` in a clean clone of bf15edd (2026-12-25, empty HOME) spent 1 s on `make layout`,
-  under 40 s on each block's configuration and 4680 s on the channel's rows before its three
-  planted faults (each caught: its row failed in the patched copy); its verdict was SIGNOFF FAIL,
-  on `trip_margin_sigma` alone (not measured, above; mended in the next commit). That is well over
+  under 40 s on each block's configuration and 4680 s on the channel's rows, then its three
+  planted faults (comparator_bias_cut and interlock_removed caught: their rows failed in the
+  patched copies; stuck_latch still running, about 45 minutes into the faults, when this was
+  written). Its spec check erred on `trip_margin_sigma` alone (not measured, above; mended in the
+  next commit), which is not on the pending list, so that run cannot end OPEN. That is well over
   the 45 minutes asked for the whole run (`signoff/pending`, `layout`).
 - `make crossings` (outside CI) found three misses in issue 6 (a stale level-down at fs, 0 C that
   locked the resets; the hold-off comparator firing as it woke at sf, 0 C; a hold-off 31.3 % long
