@@ -118,6 +118,38 @@ def strap(c, rects, y):
     return c.rect(M2, min(xs) - 130, y - 160, max(xs) + 130, y + 160)
 
 
+def gate_bar(c, gx0, gx1, by0):
+    """A contacted poly gate bar, 270 nm high, from gx0 to gx1 (at least 330 nm wide, for one
+    licon with 80 nm of poly at its ends) with its bottom at by0: licons, npc, li, mcons and a
+    met1 stripe of 0.083 um2 or more. Returns the met1 stripe."""
+    bx0, bx1 = min(gx0, (gx0 + gx1) // 2 - 165), max(gx1, (gx0 + gx1) // 2 + 165)
+    c.rect(POLY, bx0, by0, bx1, by0 + 270)
+    xs = [bx0 + p for p in cuts(99, bx1 - bx0, CT, CT, 80)]
+    for xc in xs:
+        c.rect(LICON, xc, by0 + 50, xc + CT, by0 + 220)
+    c.rect(NPC, xs[0] - 100, by0 - 50, xs[-1] + CT + 100, by0 + 320)
+    c.rect(LI, xs[0] - 80, by0 + 50, xs[-1] + CT + 80, by0 + 220)
+    ms = [xs[0] - 80 + p for p in cuts(99, xs[-1] + CT + 80 - (xs[0] - 80), CT, 190, 0)]
+    for xm in ms:
+        c.rect(MCON, xm, by0 + 50, xm + CT, by0 + 220)
+    gm0, gm1 = ms[0] - 60, ms[-1] + CT + 60
+    if gm1 - gm0 < 400:         # met1 area >= 0.083 um2 at 0.23 um high
+        gm0, gm1 = (gm0 + gm1) // 2 - 200, (gm0 + gm1) // 2 + 200
+    return c.rect(M1, gm0, by0 + 20, gm1, by0 + 250)
+
+
+def via2_pin(c, x, y):
+    """via2 onto a met3 track at (x, y) with its met2 pad (280 x 370: enclosure 40 / 85)."""
+    c.rect(VIA2, x - 100, y - 100, x + 100, y + 100)
+    c.rect(M2, x - 140, y - 185, x + 140, y + 185)
+
+
+def via3_pin(c, x, y):
+    """via3 onto a met3 track at (x, y) with its met4 pad (400 x 400)."""
+    c.rect(VIA3, x - 100, y - 100, x + 100, y + 100)
+    c.rect(M4, x - 200, y - 200, x + 200, y + 200)
+
+
 # ---- devices --------------------------------------------------------------------------------
 MOS = {
     # name: (p-type, thick oxide, lvt)
@@ -158,22 +190,7 @@ def mos(c, x, y, kind, w, l, nf=1, gate="top", well=True):
     for k in range(nf):
         gx = x + SD + k * (ln + SD)
         c.rect(POLY, gx, fy0, gx + ln, fy1)
-    gx0, gx1 = x + SD, x + SD + nf * ln + (nf - 1) * SD
-    # the bar: wide enough for at least one licon with 80 nm of poly at its ends
-    bx0, bx1 = min(gx0, (gx0 + gx1) // 2 - 165), max(gx1, (gx0 + gx1) // 2 + 165)
-    c.rect(POLY, bx0, by0, bx1, by0 + 270)
-    xs = [bx0 + p for p in cuts(99, bx1 - bx0, CT, CT, 80)]
-    for xc in xs:
-        c.rect(LICON, xc, by0 + 50, xc + CT, by0 + 220)
-    c.rect(NPC, xs[0] - 100, by0 - 50, xs[-1] + CT + 100, by0 + 320)
-    c.rect(LI, xs[0] - 80, by0 + 50, xs[-1] + CT + 80, by0 + 220)
-    ms = [xs[0] - 80 + p for p in cuts(99, xs[-1] + CT + 80 - (xs[0] - 80), CT, 190, 0)]
-    for xm in ms:
-        c.rect(MCON, xm, by0 + 50, xm + CT, by0 + 220)
-    gm0, gm1 = ms[0] - 60, ms[-1] + CT + 60
-    if gm1 - gm0 < 400:         # met1 area >= 0.083 um2 at 0.23 um high
-        gm0, gm1 = (gm0 + gm1) // 2 - 200, (gm0 + gm1) // 2 + 200
-    g = c.rect(M1, gm0, by0 + 20, gm1, by0 + 250)
+    g = gate_bar(c, x + SD, x + SD + nf * ln + (nf - 1) * SD, by0)
     # implants, thick-oxide marker, threshold adjust, well
     ex0, ey0, ex1, ey1 = x, y, xr, y + wf
     c.rect(PSDM if ptype else NSDM, ex0 - IMP, ey0 - IMP, ex1 + IMP, ey1 + IMP)

@@ -9,7 +9,7 @@ dummy at each end on PBIAS; then XPI and XMP2; XCPB above the middle.
 Layers: met1 device stripes and short links, met2 lines, met3/met4 MIM plates.
 """
 from channel import *  # noqa: F401,F403 (the device functions; run through channel.py)
-from lq_comparator import cx, cy, ext, land, gbar, frow, fingers
+from lq_comparator import cx, cy, ext, land, frow, fingers
 
 
 def res_serp(c, x, y, w, leg, pitch, n):
@@ -69,9 +69,9 @@ def draw_lq_bias(ly):
     gn = ["I", "I", "V", "N"]
     fe = fingers(YN, 2000, gn, {"I", "N"}, {"V"}, YN + 2340, YN - 610)
     sn, fn = frow(c, 600, YN, 2000, 4000, False, fe)
-    mi = gbar(c, fn[0][0], fn[1][1], YN + 2340)
-    mv = gbar(c, fn[2][0], fn[2][1], YN - 610)
-    mn = gbar(c, fn[3][0], fn[3][1], YN + 2340)
+    mi = gate_bar(c, fn[0][0], fn[1][1], YN + 2340)
+    mv = gate_bar(c, fn[2][0], fn[2][1], YN - 610)
+    mn = gate_bar(c, fn[3][0], fn[3][1], YN + 2340)
     for k in (0, 1):
         ext(c, sn[k], sn[k][1], mi[3])
     c.rect(M1, sn[0][0], mi[1], 11790, mi[3])               # IBIAS bar, east to XRF
@@ -110,7 +110,7 @@ def draw_lq_bias(ly):
     # ---- pfets: XMP0/XMP1 row (PBIAS bar below), XPI, XMP2 -------------------------------------
     YP = 24500
     sp, fp = frow(c, 600, YP, 8000, 2000, True, [(YP - 460, YP + 8000 + ENDCAP)] * 6)
-    mp = gbar(c, fp[0][0], fp[5][1], YP - 460)
+    mp = gate_bar(c, fp[0][0], fp[5][1], YP - 460)
     c.rect(M1, sp[0][0], mp[1], sp[6][2], mp[3])
     for k in (0, 1, 5, 6):
         ext(c, sp[k], mp[1], sp[k][3])

@@ -42,23 +42,6 @@ def land(c, x, y):
     c.rect(M3, x - 250, y - 250, x + 250, y + 250)
 
 
-def gbar(c, gx0, gx1, by0):
-    """A contacted poly gate bar (270 high) from gx0 to gx1 at by0, as mos draws it. Returns its
-    met1 stripe."""
-    bx0, bx1 = min(gx0, (gx0 + gx1) // 2 - 165), max(gx1, (gx0 + gx1) // 2 + 165)
-    c.rect(POLY, bx0, by0, bx1, by0 + 270)
-    xs = [bx0 + p for p in cuts(99, bx1 - bx0, CT, CT, 80)]
-    for xc in xs:
-        c.rect(LICON, xc, by0 + 50, xc + CT, by0 + 220)
-    c.rect(NPC, xs[0] - 100, by0 - 50, xs[-1] + CT + 100, by0 + 320)
-    c.rect(LI, xs[0] - 80, by0 + 50, xs[-1] + CT + 80, by0 + 220)
-    ms = [xs[0] - 80 + p for p in cuts(99, xs[-1] + CT + 80 - (xs[0] - 80), CT, 190, 0)]
-    for xm in ms:
-        c.rect(MCON, xm, by0 + 50, xm + CT, by0 + 220)
-    gm0, gm1 = ms[0] - 60, ms[-1] + CT + 60
-    if gm1 - gm0 < 400:
-        gm0, gm1 = (gm0 + gm1) // 2 - 200, (gm0 + gm1) // 2 + 200
-    return c.rect(M1, gm0, by0 + 20, gm1, by0 + 250)
 
 
 def column(c, x, y0, y1, win):
@@ -203,7 +186,7 @@ def draw_lq_comparator(ly):
         return sa + sb, fa + fb
     s1, f1 = lrow(XL, Y1, 1400, [(Y1 - ENDCAP, ypad + 270)] * 2)
     s2, f2 = lrow(XL, Y2, 1890, [(ypad, Y2 + 1890 + ENDCAP)] * 2)
-    pads = [gbar(c, f[0], f[1], ypad) for f in f1]
+    pads = [gate_bar(c, f[0], f[1], ypad) for f in f1]
     for y, w in ((Y1, 1400), (Y2, 1890)):
         c.rect(NSDM, XL - IMP, y - IMP, XL + 3410 + IMP, y + w + IMP)
     # stripes: s[0..2] left diffusion (VSS VSS drain), s[3..5] right (drain VSS VSS)
@@ -245,11 +228,11 @@ def draw_lq_comparator(ly):
     wa, wb = (YP + 1000 - 250, YP + 1000 + 250), (YP + 500 - 250, YP + 500 + 250)
     sp, fp = frow(c, XP, YP, 4000, 250, True, fingers(YP, 4000, gp, {"INP"}, {"VREF", "D"},
                                                        ytb, ybb), {2: wa, 8: wa, 4: wb, 6: wb})
-    minp = gbar(c, fp[1][0], fp[8][1], ytb)
-    mvref = gbar(c, fp[3][0], fp[6][1], ybb)
+    minp = gate_bar(c, fp[1][0], fp[8][1], ytb)
+    mvref = gate_bar(c, fp[3][0], fp[6][1], ybb)
     c.label(M1, cx(mvref), cy(mvref), "VREF")
     for k, s_ in ((0, 0), (9, 10)):
-        m = gbar(c, fp[k][0], fp[k][1], ybb)
+        m = gate_bar(c, fp[k][0], fp[k][1], ybb)
         ext(c, sp[s_], m[1], sp[s_][3])
     # the pair's well and its CS tap (left)
     tl = tap(c, XP - 900, YP + 1800, XP - 300, YP + 2210, ntype=True)
@@ -266,7 +249,7 @@ def draw_lq_comparator(ly):
     wt = (YT + 600 - 250, YT + 600 + 250)
     st, ft = frow(c, XT, YT, 8625, 500, True, [(YT - 460, YT + 8625 + ENDCAP)] * 8,
                   {1: wt, 3: wt, 5: wt, 7: wt})
-    tl_ = {"sd": st, "g": gbar(c, ft[0][0], ft[7][1], YT - 460)}
+    tl_ = {"sd": st, "g": gate_bar(c, ft[0][0], ft[7][1], YT - 460)}
     for k in range(0, 9, 2):
         vdd(tl_["sd"][k])
     strap(c, [tl_["sd"][k] for k in (1, 3, 5, 7)], YT + 600)

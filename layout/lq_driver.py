@@ -246,7 +246,7 @@ def draw_lq_driver(ly):
     for i, (n1, x1, a1, b1) in enumerate(drops):
         for (n2, x2, a2, b2) in drops[i + 1:]:
             if n1 != n2 and abs(x1 - x2) < 455 and a1 < b2 + 360 and a2 < b1 + 360:
-                print("drop clash: %s at %d and %s at %d" % (n1, x1, n2, x2))
+                sys.exit("drop clash: %s at %d and %s at %d" % (n1, x1, n2, x2))
     byt = {}
     for net, (a, b) in spans.items():
         byt.setdefault(TRACK[net], []).append((a, b, net))
@@ -254,7 +254,7 @@ def draw_lq_driver(ly):
         lst.sort()
         for (a1, b1, n1), (a2, b2, n2) in zip(lst, lst[1:]):
             if a2 - b1 < 700:
-                print("track %d clash: %s and %s" % (t, n1, n2))
+                sys.exit("lq_driver.py: track %d clash: %s and %s" % (t, n1, n2))
     if os.environ.get("SPANS"):
         for net, (a, b) in sorted(spans.items(), key=lambda kv: kv[1]):
             print("%-7s %6d %6d  track %d" % (net, a, b, TRACK[net]))

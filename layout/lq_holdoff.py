@@ -150,16 +150,8 @@ WIDE = set()         # devices with their gate via 1 um out (none now)
 GAP_S = 2000        # between sections (n-well edge to n diffusion >= 0.34, taps apart)
 
 
-def via2_pin(c, x, y):
-    """via2 on a met3 track at (x, y): met2 pad 280 x 370 (enclosure 40 / 85)."""
-    c.rect(VIA2, x - 100, y - 100, x + 100, y + 100)
-    c.rect(M2, x - 140, y - 185, x + 140, y + 185)
 
 
-def via3_pin(c, x, y):
-    """via3 on a met3 track at (x, y): met4 pad 400 x 400."""
-    c.rect(VIA3, x - 100, y - 100, x + 100, y + 100)
-    c.rect(M4, x - 200, y - 200, x + 200, y + 200)
 
 
 def mim_lite(c, x, y, w, l):

@@ -183,16 +183,8 @@ def rails(c, placed, x0, x1, ypb, x1s=None):
     return vss, vdd, ybot, ytop
 
 
-def via2_pin(c, x, y):
-    """via2 onto a met3 track at (x, y) with its met2 pad (280 x 370)."""
-    c.rect(VIA2, x - 100, y - 100, x + 100, y + 100)
-    c.rect(M2, x - 140, y - 185, x + 140, y + 185)
 
 
-def via3_pin(c, x, y):
-    """via3 onto a met3 track at (x, y) with its met4 pad (400 x 400)."""
-    c.rect(VIA3, x - 100, y - 100, x + 100, y + 100)
-    c.rect(M4, x - 200, y - 200, x + 200, y + 200)
 
 
 def mim_strip(c, x, y, w, l, top_edge):
@@ -289,11 +281,11 @@ def tracks_and_checks(c, drops, pins, ty):
     for n1, (a1, b1) in span.items():
         for n2, (a2, b2) in span.items():
             if n1 < n2 and ty[n1] == ty[n2] and a1 < b2 + 700 and a2 < b1 + 700:
-                print("track clash: %s and %s" % (n1, n2))
+                sys.exit("lq_oneshot.py: track clash: %s and %s" % (n1, n2))
     for i, (n1, x1, a1, b1) in enumerate(drops):
         for (n2, x2, a2, b2) in drops[i + 1:]:
             if n1 != n2 and abs(x1 - x2) < 420 and a1 < b2 + 500 and a2 < b1 + 500:
-                print("drop clash: %s at %d and %s at %d" % (n1, x1, n2, x2))
+                sys.exit("drop clash: %s at %d and %s at %d" % (n1, x1, n2, x2))
     return span
 
 
