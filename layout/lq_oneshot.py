@@ -260,7 +260,7 @@ def res_col(c, res, x, ty, pins):
 
 
 def tracks_and_checks(c, drops, pins, ty):
-    """met3 tracks over every pin of their net; via2 at each met2 drop; prints clashes."""
+    """met3 tracks over every pin of their net; via2 at each met2 drop; stops on a clash."""
     xs = {}
     for (net, x, y0, y1) in drops:
         if all(abs(x - x2) >= 500 for x2 in xs.get(net, [])):    # one via2 for merged drops
