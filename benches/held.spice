@@ -24,7 +24,8 @@ VPH ph 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 420n 0 50p
+* at most 200 ps a step (50 ps gave the same figures to 0.002 ns at tt)
+tran 20p 420n 0 200p
 wrdata held.txt v(anode) v(xd.lat) v(xfe.xch.q) v(xfe.xch.rst) v(qout)
 .endc
 .end

@@ -40,15 +40,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let t1 = 300n + 1.4 * nomv + 20n
-tran 20p $&t1 0 50p
+* at most 200 ps a step, as pass 2 (50 ps gave the same hold-off to 0.01 ns, ss_cold, code 0, 0 C)
+tran 20p $&t1 0 200p
 wrdata pass1.txt v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.xhld.rcn) v(xfe.xch.xhld.vth) v(xfe.xch.xhld.chg) v(xfe.xch.trip)
 if sweepv > 0.5
   let half = v(vdd)[0] / 2
   meas tran trr when v(xfe.xch.rst)=$&half rise=1 from=300n
   meas tran trf when v(xfe.xch.rst)=$&half fall=1 from=300n
-* B starts at RST rising and runs to 1 ns after RST falls; the post script checks the coverage
+* B starts at RST rising and runs to 1 ns after RST falls; the post script checks the coverage.
+* 1.5 ns more than that: pass 2's resets run longer than pass 1's (by 0.6 ns at ss_cold, 70 C,
+* where the sweep ended 0.6 ns short of the span)
   let tbv = trr - 300n
-  let nswv = floor((trf - trr + 1n) / 0.5n) + 2
+  let nswv = floor((trf - trr + 2.5n) / 0.5n) + 2
   let tend = 300n + nswv * perv + 10n
   alterparam tb = $&tbv
   alterparam nsw = $&nswv

@@ -47,7 +47,9 @@ let tend = 400n + nswv * 90n + 10n
 alterparam tb = $&tbv
 alterparam nsw = $&nswv
 reset
-tran 20p $&tend 0 50p
+* at most 200 ps a step (50 ps in pass 1): at tt, 3.0 V the figure was 50 ps's to 0.001 ns; the
+* edges are stepped finer by the truncation-error control
+tran 20p $&tend 0 200p
 wrdata pass2.txt v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(phb)
 .endc
 .end

@@ -26,7 +26,8 @@ BPH ph 0 V = v(ph1) + v(pht)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 420n 0 50p
+* at most 200 ps a step (50 ps gave the same counts at tt)
+tran 20p 420n 0 200p
 wrdata resetphoton.txt v(anode) v(xd.iav) v(xfe.xch.rst) v(qout)
 .endc
 .end

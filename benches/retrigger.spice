@@ -13,12 +13,15 @@ Lecquen retrigger: spurious quenches in the 1 us after reset with no photon, hol
 * starts; a lift of 2 ns left the first stage unsettled and read trip- 3 mV high), then from
 * 308.5 ns it ramps down from VHI to VLO in 25 ns. The whole ramp lies within that first hold-off
 * (at least 35 ns at code 3): a reset would preset the comparator (R9) and force Q low, which is not
-* trip-. trip- is the anode's own voltage where Q falls, read on four ramps, each about the last
-* one's reading c: 260 to 90 mV (6.8 mV/ns), then c + 40 to c - 2 mV, c + 12 to c - 1 mV and
-* c + 5 to c - 0.5 mV (0.22 mV/ns). The reading lies below trip- by the comparator's delay times
-* the slope, on the side of a smaller margin: about 2 mV on the last ramp (the slope study of the
-* first form of this pass: ramps of 0.15 and 0.05 mV/ns read 2.2 and 1.0 mV below a zero-slope
-* 184.2 mV at tt).
+* trip-. trip- is the anode's own voltage where Q falls, read on three ramps, each about the last
+* one's reading c: 260 to 90 mV (6.8 mV/ns), then c + 40 to c - 2 mV and c + 12 to c - 1 mV
+* (0.52 mV/ns). The reading lies below trip- by the comparator's delay times the slope, on the
+* side of a smaller margin: a few mV on the last ramp (the slope study of the first form of this
+* pass: ramps of 0.15 and 0.05 mV/ns read 2.2 and 1.0 mV below a zero-slope 184.2 mV at tt; a
+* fourth ramp at 0.22 mV/ns, dropped to save a fifth of the run, read the margin 1.4 mV larger at
+* tt, code 0, 3.6 V and 1.6 mV larger at ss_rclow, 3.0 V, against margins of 40 mV and more).
+* Pass 1 steps at most 200 ps: its figures were those of 50 ps to 0.002 ns and 0.0001 mV at tt
+* (code 0, 3.6 V), in two thirds of the time.
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
@@ -45,9 +48,9 @@ VT nt 0 PWL(0 0.05 300n 0.05 300.5n 0.45 308n 0.45 308.5n {vhi} 333.5n {vlo} 340
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 1420n 0 50p
+tran 20p 1420n 0 200p
 wrdata retrigger.txt v(anode) v(xd.lat) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.qen) v(xfe.xch.rstg) v(xfe.xch.xdrv.pug) v(qout)
-* pass 2: no photon, code 3, the anode on the bench source; four ramps (a failed meas keeps its
+* pass 2: no photon, code 3, the anode on the bench source; three ramps (a failed meas keeps its
 * old value, so each reading starts at -1 and a missing one stops the pass: the post script then
 * finds no trip_ramp.txt and fails)
 alterparam selx = 3
@@ -78,17 +81,6 @@ if c > 0
   alterparam vlo = $&lo
   reset
   tran 0.2n 334n 0 0.2n
-  let vhalf = v(vdd)[0]/2
-  let c = -1
-  meas tran c find v(anode) when v(xfe.xch.q)=vhalf fall=1 from=308.5n to=333.5n
-end
-if c > 0
-  let hi = c + 0.005
-  let lo = c - 0.0005
-  alterparam vhi = $&hi
-  alterparam vlo = $&lo
-  reset
-  tran 0.1n 334n 0 0.1n
   wrdata trip_ramp.txt v(anode) v(xfe.xch.q) v(vdd)
 else
   echo "note: pass 2 lost trip- on a ramp (Q did not fall on it); trip_ramp.txt not written"

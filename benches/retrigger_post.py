@@ -18,7 +18,7 @@ from measure.wave import MeasureError, read_wrdata, need  # noqa: E402
 TPH1 = 300e-9
 WINDOW = 1e-6
 # pass 2's last ramp (benches/retrigger.spice): the anode above trip+ until 308 ns, then from the
-# last reading + 5 mV (at 308.5 ns) down to it - 0.5 mV at 333.5 ns
+# last reading + 12 mV (at 308.5 ns) down to it - 1 mV at 333.5 ns
 T_LIFT_END = 308e-9
 T_RAMP0, T_RAMP1 = 308.5e-9, 333.5e-9
 

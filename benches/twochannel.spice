@@ -34,7 +34,8 @@ VPH ph 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 1420n 0 100p
+* at most 200 ps a step (100 ps gave the same figures at tt)
+tran 20p 1420n 0 200p
 wrdata twochannel.txt v(anode2) v(xd2.iav) v(xch2.q) v(xch2.rst) v(xch2.qen) v(vref) v(qout1) v(anode1)
 .endc
 .end

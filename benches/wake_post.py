@@ -45,7 +45,13 @@ def measure():
     # drops the reset and lets QOUT through about 0.5 ns before RSTG has fallen). A photon that
     # fires after that is a real quench with its own QOUT pulse.
     rstg, abort = need(w1, "v(xfe.xch.rstg)", "v(xfe.xch.abort)")
-    wake_end = timing.first_crossing(t1, rstg, 0.5 * vddh, "fall", rel, what="RSTG (wake reset)")
+    ends = timing.crossings(t1, rstg, 0.5 * vddh, "fall", rel)
+    if ends:
+        wake_end = ends[0]
+    else:
+        # The wake reset never ended: every QOUT pulse of the run counts as one during the wake.
+        print("RSTG (the wake reset) does not fall after the release: the wake lasts the whole run")
+        wake_end = t1[-1]
     aborts = timing.crossings(t1, abort, 0.5 * vdd, "rise", rel, wake_end)
     if aborts:
         wake_end = aborts[0]
