@@ -29,8 +29,10 @@ XMENP2 PDWB WAKE en1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 XCEN  en1  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMENN1 PDWB PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMENN2 PDWB WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMPWP  PDW  PDWB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMPWN  PDW  PDWB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* PDW drives the divider switch's 8 um gate; 1 um (was 0.5) holds it near its rail while PDWB's
+* edge couples in (drawn: PDW at -0.18 V and 1.73 V past the rails, DR14, stress bench, ss_rclow)
+XMPWP  PDW  PDWB VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPWN  PDW  PDWB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- RUNB = not (Q and RSTB and PDWB): NAND3; 3-stack nfets 2 um so Q -> RC start is ~0.1 ns
 XMRBP1 RUNB Q     VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -19,9 +19,13 @@
 .subckt lq_oneshot TRIP Q ABORT PD WAKE RST RSTB VDD VSS
 
 * ---- enable: PDWB = not (PD or WAKE), PDW = PD or WAKE
-XMENP1 en1  PD   VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMENP2 PDWB WAKE en1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* en1: about 18 fF; the PD pfet's channel charge pushed it 0.1 V over VDD at PD's edge
+* WAKE's pfet on the VDD side, PD's next to PDWB: WAKE falls fast at the end of every wake, and
+* through the pfet's gate-drain capacitance it drew the light PDWB node to -0.14 V (the other order,
+* drawn block, DR14, stress bench, ss_rclow); beside en1 its edge meets 18 fF
+XMENP1 en1  WAKE VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PD's pfet 1 um: 2 um beside PDWB pushed it 0.12 V over VDD at PD's rise (ss_cold)
+XMENP2 PDWB PD   en1  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* en1: about 18 fF; the stack's top pfet's channel charge pushed it 0.1 V over VDD at its edge
 XCEN  en1  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMENN1 PDWB PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMENN2 PDWB WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58

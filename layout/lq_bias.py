@@ -155,7 +155,10 @@ def draw_lq_bias(ly):
 
     # ---- PDB: XNI's drain, XMN2's bar, XPI's drain, XMP2's bar, XCPB's top plate; PD: XNI's and
     # XPI's bars -----------------------------------------------------------------------------------
-    xd = cx(ni["sd"][1])
+    # PDB's met2 up from 21.9 um, 1.3 um clear of PD's: beside it (XNI's drain, 0.2 um apart over
+    # 28 um) PD's edge drove PDB to -0.12 V at the release from power-down (DR14, stress, ff_hot)
+    xd = 21900
+    c.rect(M1, cx(ni["sd"][1]) - 130, 1680, xd + 130, 1940)
     via1_at(c, xd, 1810)
     c.rect(M1, mn2["g"][0], mn2["g"][1], xd + 130, mn2["g"][3])
     via1_at(c, xd, cy(mn2["g"]))

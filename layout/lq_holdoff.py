@@ -81,8 +81,8 @@ N1BROW = [
     ("MG1N2", N, 1, 0.15, 1, "VSS", "g1a", "D1"),
     ("MG0N1", N, 1, 0.15, 1, "g0a", "GX0", "RUN"),
     ("MG0N2", N, 1, 0.15, 1, "VSS", "g0a", "D0"),
-    ("MPWN", N, 0.5, 0.15, 1, "VSS", "PDW", "PDWB"),
-    ("MENN2", N, 0.5, 0.15, 1, "VSS", "PDWB", "WAKE"),
+    ("MPWN", N, 1, 0.15, 1, "PDW", "VSS", "PDWB"),
+    ("MENN2", N, 0.5, 0.15, 1, "PDWB", "VSS", "WAKE"),
     ("MENN1", N, 0.5, 0.15, 1, "VSS", "PDWB", "PD"),
 ]
 P2ROW = [
@@ -99,8 +99,8 @@ P2ROW = [
     ("MG1P2", P, 1, 0.25, 1, "VDD", "GX1", "D1"),
     ("MG0P1", P, 1, 0.25, 1, "VDD", "GX0", "RUN"),
     ("MG0P2", P, 1, 0.25, 1, "VDD", "GX0", "D0"),
-    ("MPWP", P, 0.5, 0.25, 1, "VDD", "PDW", "PDWB"),
-    ("MENP2", P, 2, 0.25, 1, "en1", "PDWB", "WAKE"),
+    ("MPWP", P, 1, 0.25, 1, "PDW", "VDD", "PDWB"),
+    ("MENP2", P, 2, 0.25, 1, "PDWB", "en1", "WAKE"),
     ("MENP1", P, 2, 0.25, 1, "VDD", "en1", "PD"),
     ("MDVS", P, 8, 0.25, 4, "VDD", "dv0", "PDW"),
     ("MD3P1", P, 1, 0.25, 1, "VDD", "d3a", "S1B"),
@@ -128,11 +128,18 @@ N2ROW = [
 ]
 # channel tracks, bottom (next to the row) to top (None: a track left empty): RCN, the tail and
 # the comparator's nodes lowest (short drops), the comparator's nodes a track apart; VTH
-# between static nets.
-TRACKS = ["SEL1", "LS", "SEL0", "RUN", "RUNB", "RUNBD", "RUND", "CHG", "D3", None, "VTH", None,
-          "D2", "GX3", "GX2", "GX1", "GX0", "D1", "D0", "rb1", "rb2", "PDWB", "PDW", "en1", "g0a",
-          "g1a", "g2a", "g3a", "S0B", "S1B", "d0a", "d1a", "d2a", "d3a", "Q", "RSTB", "PD",
-          "WAKE", "dv0", "dv1", "dv5", "dv7", "VDD", "VSS"]
+# between static nets; PDWB and PDW each between select nets, which are static while the channel
+# is armed (side by side, and PDWB beside rb2, PD's edge through PDWB's track drove PDW to -0.18 V
+# under the divider switch's gate: DR14, stress bench, ss_rclow); the divider's top dv0 (800 kohm
+# to VSS while off) away from WAKE, whose fall beside it drew dv0 to -0.06 V at the wake's end; RUN
+# and RUNB apart (side by side, RUNB's fall at the start of each hold-off drew RUN to -0.12 V); an
+# empty track each side of each restore gate GXk, which toggles with RUN at its code while the
+# decoder's static outputs lie beside it (GX0's fall drew D1 to -0.14 V at ff_hot, code 0).
+TRACKS = ["SEL1", "LS", "RUN", "SEL0", "RUNB", "RUNBD", "RUND", "CHG", "D3", None, "VTH", None,
+          "D2", None, "GX3", None, "GX2", None, "GX1", None, "GX0", None, "D1", "D0", None, "rb1",
+          "rb2", "en1", "g0a",
+          "g1a", "g2a", "g3a", "S0B", "PDWB", "S1B", "d0a", "PDW", "d1a", "d2a", "d3a", "Q", "RSTB",
+          "PD", "WAKE", "VDD", "dv0", "dv1", "dv5", "dv7", "VSS"]
 # the comparator's inner nets: short met3 pieces just over its row, below the channel, at these
 # levels (nets sharing a level lie side by side, 0.3 um apart at least); RCN has a met4 line of
 # its own from the caps to the pair's gate (no track)

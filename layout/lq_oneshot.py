@@ -20,8 +20,8 @@ from channel import *  # noqa: F401,F403 (the device functions; run through chan
 P, N = "pfet_01v8", "nfet_01v8"
 # devices: name -> (kind, w, l, first stripe's net, second's, gate)
 DEV = {
-    "XMENP1": (P, 2, 0.25, "VDD", "en1", "PD"),
-    "XMENP2": (P, 2, 0.25, "en1", "PDWB", "WAKE"),
+    "XMENP1": (P, 2, 0.25, "VDD", "en1", "WAKE"),
+    "XMENP2": (P, 1, 0.25, "en1", "PDWB", "PD"),
     "XMENN1": (N, 0.5, 0.15, "VSS", "PDWB", "PD"),
     "XMENN2": (N, 0.5, 0.15, "VSS", "PDWB", "WAKE"),
     "XMPWP": (P, 0.5, 0.25, "VDD", "PDW", "PDWB"),
@@ -78,7 +78,7 @@ COLS = [
     ("XMLAP1", "XMLAN1"), ("XMRIP", "XMRIN"), ("XMROP", "XMRON"),
     ("XMQAP1", "XMQAK"), ("XMQAP2", "XMQAN1"), (None, "XMQAN2"), ("XMQBP", "XMQBN"),
     (None, "XMQD"), ("XMQCP", "XMQCN"), ("XMQEP", "XMQEN"),
-    ("XMENP1", "XMENN1"), ("XMENP2", "XMENN2"), ("XMPWP", "XMPWN"),
+    ("XMENP1", "XMENN2"), ("XMENP2", "XMENN1"), ("XMPWP", "XMPWN"),
 ]
 # MIM caps: name, side um, top plate net, the column it stands by (None: left of the rows, under
 # XRT), above the pfets (True; the bottom plate drops in met4 to the VSS track) or below the
