@@ -24,9 +24,11 @@ CWREF VREF VSS 15f
 * small node, rose 0.10 V over VDD as PO1 followed SN's 70 ps rise, stress bench, tt)
 CWPO PUOFF VSS 10f
 CWRL RLOW VSS 10f
+* PDW: lq_holdoff to lq_oneshot's clear, about 70 um
+CWPDW PDW VSS 10f
 XCMP ANODE VREF VBN PD PRE Q VDD VSS lq_comparator
-XHLD Q RSTB SEL0 SEL1 PD WAKE TRIP VDD VSS lq_holdoff
-XOS TRIP Q ABORT PD WAKE RST RSTB VDD VSS lq_oneshot
+XHLD Q RSTB SEL0 SEL1 PD WAKE TRIP PDW VDD VSS lq_holdoff
+XOS TRIP Q ABORT PDW RST RSTB VDD VSS lq_oneshot
 XCTL Q RST PD PUOFF RLOW QEN QENB RSTR RSTRB QOUT WAKE ABORT PRE VDD VSS lq_control
 * Both shifters are read at OUTB, whose falling edge is the fast one and which is 0 in the
 * shifter's power-up state (VDD absent: OUT = 1, OUTB = 0). The reset shifter takes its inputs

@@ -144,9 +144,11 @@ XMDBP1 db1  PD    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 XMDBP2 WDONE WDONEN db1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDBN1 WDONE PD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMDBN2 WDONE WDONEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* WAKE = not WDONE (drives lq_holdoff, about 10 fF)
+* WAKE = not WDONE (drives lq_holdoff's enable gate, about 10 fF). Nfet 2 um: it holds WAKE at
+* 0 V while PD's rise couples in through lq_holdoff's enable stack (drawn, 1 um: -0.12 V at ss, DR14;
+* a 0.42/0.5 nfet, tried to slow WAKE's fall, let it reach -0.25 V)
 XMWKP WAKE WDONE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMWKN WAKE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWKN WAKE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- reset asked: REQB = OAI21 = not ((RST or WRST) and PDB); REQ = not REQB
 * PDB's nfet next to REQB: at PD, PDB falls with RST = WRST = 0, and at the bottom it left rr1 at

@@ -8,6 +8,7 @@
 *   PD     in   1 = power-down: RC restored, comparator and divider off
 *   WAKE   in   1 = wake in progress (lq_control): as PD for this block
 *   TRIP   out  1 once the RC node has crossed the threshold (to lq_oneshot)
+*   PDW    out  PD or WAKE: the divider switch's gate, and lq_oneshot's clear (about 10 fF there)
 *   VDD, VSS    1.8 V supply, ground and substrate
 *
 * RUN = Q and RSTB and not (PD or WAKE). While RUN = 1 a charging inverter drives VDD through
@@ -19,7 +20,7 @@
 * RUN falls a switch across the selected cap shorts its plates, and RCN is back at 0 V within
 * 0.03 % of VDD after a 2 ns reset. The divider draws about 2 uA while awake (not PD, not WAKE).
 
-.subckt lq_holdoff Q RSTB SEL0 SEL1 PD WAKE TRIP VDD VSS
+.subckt lq_holdoff Q RSTB SEL0 SEL1 PD WAKE TRIP PDW VDD VSS
 * (junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um on every device)
 
 * ---- enable: PDWB = not (PD or WAKE), PDW = PD or WAKE
@@ -29,9 +30,10 @@ XMENP2 PDWB WAKE en1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 XCEN  en1  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMENN1 PDWB PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMENN2 PDWB WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* PDW drives the divider switch's 8 um gate; 1 um (was 0.5) holds it near its rail while PDWB's
-* edge couples in (drawn: PDW at -0.18 V and 1.73 V past the rails, DR14, stress bench, ss_rclow)
-XMPWP  PDW  PDWB VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PDW drives the divider switch's 8 um gate and lq_oneshot's clear; pfet 2 um and nfet 1 um (were
+* 0.5) hold it near its rails while PDWB's edge couples in (drawn: with 0.5 um PDW reached -0.18 V
+* and 1.73 V, with a 1 um pfet VDD + 0.08 V at the wake's end, DR14, stress bench)
+XMPWP  PDW  PDWB VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPWN  PDW  PDWB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- RUNB = not (Q and RSTB and PDWB): NAND3; 3-stack nfets 2 um so Q -> RC start is ~0.1 ns

@@ -4,34 +4,23 @@
 *   TRIP   in   end of the hold-off (lq_holdoff): sets the reset
 *   Q      in   comparator output
 *   ABORT  in   1 = an avalanche holds the anode up in the reset (lq_control): clears RST
-*   PD     in   1 = power-down: RST held 0
-*   WAKE   in   1 = wake in progress (lq_control): as PD for this block
+*   PDW    in   1 = power-down or wake in progress (lq_holdoff's PD or WAKE): RST held 0
 *   RST    out  reset request, active high, to lq_control (about 20 fF)
 *   RSTB   out  its complement, to lq_holdoff (restores the RC node while 0)
 *   VDD, VSS    1.8 V supply, ground and substrate
 *
 * TRIP sets a reset-dominant latch; it is cleared by the first of QLD (Q has been 0 for about
 * 1.6 ns while RST is high: RST falls at least 1 ns after Q, DR4), ABORT (R9), TMX (RST has been
-* high for about 7 ns: a bound if neither comes, DR3) and PD or WAKE. If Q is still 1 when RST falls,
+* high for about 7 ns: a bound if neither comes, DR3) and PDW. If Q is still 1 when RST falls,
 * lq_holdoff starts a fresh hold-off from its restored RC node.
 * Junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um on every device.
 
-.subckt lq_oneshot TRIP Q ABORT PD WAKE RST RSTB VDD VSS
+.subckt lq_oneshot TRIP Q ABORT PDW RST RSTB VDD VSS
 
-* ---- enable: PDWB = not (PD or WAKE), PDW = PD or WAKE
-* WAKE's pfet on the VDD side, PD's next to PDWB: WAKE falls fast at the end of every wake, and
-* through the pfet's gate-drain capacitance it drew the light PDWB node to -0.14 V (the other order,
-* drawn block, DR14, stress bench, ss_rclow); beside en1 its edge meets 18 fF
-XMENP1 en1  WAKE VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PD's pfet 1 um: 2 um beside PDWB pushed it 0.12 V over VDD at PD's rise (ss_cold)
-XMENP2 PDWB PD   en1  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* en1: about 18 fF; the stack's top pfet's channel charge pushed it 0.1 V over VDD at its edge
-XCEN  en1  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMENN1 PDWB PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMENN2 PDWB WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* PDW pfet 0.5 um: with 1 um its channel charge drove PDW 0.1 V over VDD at the end of a wake
-XMPWP  PDW  PDWB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMPWN  PDW  PDWB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* ---- PDW (PD or WAKE) comes from lq_holdoff, whose divider switch needs it too. The block's own
+* enable gate (NOR and inverter, a 3 um MIM cap on its stack node) left its light PDWB node 0.12-0.14
+* V past a rail at PD's and WAKE's edges, with either stack order (drawn block, DR14, stress bench,
+* ss_cold / ss_rclow); lq_holdoff's PDW, on the divider switch's 8 um gate, is the stiffer node.
 
 * ---- RST latch, reset-dominant: RSTN = NOR(TRIP, RSTI); RSTI = NOR(RSTN, CLR)
 XMLAP1 la1  TRIP VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -99,7 +99,7 @@ P2ROW = [
     ("MG1P2", P, 1, 0.25, 1, "VDD", "GX1", "D1"),
     ("MG0P1", P, 1, 0.25, 1, "VDD", "GX0", "RUN"),
     ("MG0P2", P, 1, 0.25, 1, "VDD", "GX0", "D0"),
-    ("MPWP", P, 1, 0.25, 1, "PDW", "VDD", "PDWB"),
+    ("MPWP", P, 2, 0.25, 1, "PDW", "VDD", "PDWB"),
     ("MENP2", P, 2, 0.25, 1, "PDWB", "en1", "WAKE"),
     ("MENP1", P, 2, 0.25, 1, "VDD", "en1", "PD"),
     ("MDVS", P, 8, 0.25, 4, "VDD", "dv0", "PDW"),
@@ -146,7 +146,7 @@ TRACKS = ["SEL1", "LS", "RUN", "SEL0", "RUNB", "RUNBD", "RUND", "CHG", "D3", Non
 LOCAL = {"ct": 0, "OUT": 0, "A1": 1, "A2": 2, "TRIPB": 2, "A3": 3, "TRIP": 4}
 NLOCAL = 5
 PITCH_L = 1000      # local level pitch: 0.6 um between neighbours
-PORTS = ["Q", "RSTB", "SEL0", "SEL1", "PD", "WAKE", "TRIP"]
+PORTS = ["Q", "RSTB", "SEL0", "SEL1", "PD", "WAKE", "TRIP", "PDW"]
 
 YD = 1100           # diffusion bottom of every transistor (rails at 0..410)
 PITCH_T = 700       # track pitch (met3 400 high, 300 apart)

@@ -20,12 +20,6 @@ from channel import *  # noqa: F401,F403 (the device functions; run through chan
 P, N = "pfet_01v8", "nfet_01v8"
 # devices: name -> (kind, w, l, first stripe's net, second's, gate)
 DEV = {
-    "XMENP1": (P, 2, 0.25, "VDD", "en1", "WAKE"),
-    "XMENP2": (P, 1, 0.25, "en1", "PDWB", "PD"),
-    "XMENN1": (N, 0.5, 0.15, "VSS", "PDWB", "PD"),
-    "XMENN2": (N, 0.5, 0.15, "VSS", "PDWB", "WAKE"),
-    "XMPWP": (P, 0.5, 0.25, "VDD", "PDW", "PDWB"),
-    "XMPWN": (N, 0.5, 0.15, "VSS", "PDW", "PDWB"),
     "XMLAP1": (P, 2, 0.25, "VDD", "la1", "TRIP"),
     "XMLAP2": (P, 2, 0.25, "la1", "RSTN", "RSTI"),
     "XMLAN1": (N, 1, 0.15, "VSS", "RSTN", "TRIP"),
@@ -69,8 +63,8 @@ DEV = {
     "XMTEN": (N, 0.5, 0.15, "VSS", "TMX", "TMXB"),
 }
 # columns left to right: (pfet, nfet), either may be None. The clear's path in a line: the TMX
-# timer, the clear gate, its inverter, the latch, RSTB and RST; then the QLD timer and the
-# enable. XRT stands left of the rows, XRQ right of them.
+# timer, the clear gate, its inverter, the latch, RSTB and RST; then the QLD timer (PDW, the
+# clear's power-down input, comes from lq_holdoff). XRT stands left of the rows, XRQ right of them.
 COLS = [
     ("XMTAP", "XMTAN"), (None, "XMTD"), ("XMTCP", "XMTCN"), ("XMTEP", "XMTEN"),
     ("XMCLP2", "XMCLN2"), ("XMCLP1", "XMCLN1"), ("XMCLP0", "XMCLN4"), ("XMCLP3", "XMCLN3"),
@@ -78,13 +72,11 @@ COLS = [
     ("XMLAP1", "XMLAN1"), ("XMRIP", "XMRIN"), ("XMROP", "XMRON"),
     ("XMQAP1", "XMQAK"), ("XMQAP2", "XMQAN1"), (None, "XMQAN2"), ("XMQBP", "XMQBN"),
     (None, "XMQD"), ("XMQCP", "XMQCN"), ("XMQEP", "XMQEN"),
-    ("XMENP1", "XMENN2"), ("XMENP2", "XMENN1"), ("XMPWP", "XMPWN"),
 ]
 # MIM caps: name, side um, top plate net, the column it stands by (None: left of the rows, under
 # XRT), above the pfets (True; the bottom plate drops in met4 to the VSS track) or below the
 # nfets (the bottom plate up to the VSS rail); each row in the order of its columns
 CAPS = [("XCC1", 4, "cl1", 4, True), ("XCLB", 4, "lb1", 9, True), ("XCQA", 3, "qa1", 15, True),
-        ("XCEN", 3, "en1", 22, True),
         ("XCT", 9.15, "TN", None, False), ("XCCB", 4, "CLRB", 6, False),
         ("XCRN", 4, "RSTN", 11, False), ("XCQB", 3, "QLAB", 18, False),
         ("XCQ", 4.5, "QN", 19, False)]
@@ -94,11 +86,11 @@ RES_L = [("XRT", 0.35, 49, "TMA", "TN")]        # left of the rows
 # SPANS=1 prints, 0.7 um apart on a track); the nets that only pfets reach on the top ones, so
 # that a pfet's drop and the nfet's under it never meet
 TRACK_NETS = [["VSS"], ["TN", "TMX", "ABORT", "PDW"],
-              ["TMA", "TMXB", "CLRB", "RSTI", "RST", "Q", "QLAB", "QLDB", "PD", "WAKE"],
-              ["RSTB", "QN"], ["QLD", "PDWB"], ["CLR", "RSTN", "QLA"], ["TRIP"],
-              ["cl1", "lb1", "la1", "qa1", "en1"], ["cl2"], ["cl0"]]
+              ["TMA", "TMXB", "CLRB", "RSTI", "RST", "Q", "QLAB", "QLDB"],
+              ["RSTB", "QN"], ["QLD"], ["CLR", "RSTN", "QLA"], ["TRIP"],
+              ["cl1", "lb1", "la1", "qa1"], ["cl2"], ["cl0"]]
 TRACK = {n: k for k, nets in enumerate(TRACK_NETS) for n in nets}
-PORTS = ["TRIP", "Q", "ABORT", "PD", "WAKE", "RST", "RSTB"]
+PORTS = ["TRIP", "Q", "ABORT", "PDW", "RST", "RSTB"]
 
 YNT = 0                 # nfet diffusion tops
 YT0, PITCH = 1100, 700  # first track, track pitch
