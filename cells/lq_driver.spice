@@ -78,11 +78,14 @@ XRGP RSTG R1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd
 XRGN RSTG R1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * The strong device's pulse: RSTS = NOR(R1, DLY), DLY = RSTG delayed by two inverters. RSTS rises
 * with the reset's command (R1 falling) and falls once RSTG has risen and passed the chain: about
-* 0.5 ns wide, longer at the slow corner, as the anode's fall through the strong device is.
-XDBP DB RSTG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDBN DB RSTG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDLP DLY DB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDLN DLY DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5 ns wide, longer at the slow corner, as the anode's fall through the strong device is. The
+* chain's inverters 2/2 and 4/2 um (were 1/1 and 2/1): at ss_cold the pulse lasted about 1.6 ns
+* (the anode is below trip- after 0.3 ns), and RLOW, which releases the comparator's preset, comes
+* from DB; a photon at the reset's start waited for it (quench 4.06 -> 3.65 ns at ss_cold, 3.0 V)
+XDBP DB RSTG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDBN DB RSTG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDLP DLY DB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDLN DLY DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * NOR into the strong device's 48 um gate (about 0.1 pF): series pfets 32 um each (DLY at the rail,
 * R1 next to RSTS), nfets 8 um
 XSSP1 ss1 DLY VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=6 ad=12.00 as=12.64 pd=52.00 ps=68.16
@@ -108,11 +111,13 @@ XRBP R1B R1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 XRBN R1B R1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset gate sensed low: XAR is a replica of the reset device's gate (gate RSTG); XAU, enabled only
 * when the reset is not commanded (R1B low), pulls SA high once RSTG is below XAR's threshold;
-* XAU is weak (0.42/1) so that XAR wins while RSTG is still above about its threshold
+* XAU is weak against XAR (4/0.5 against 6/0.5, so that XAR wins while RSTG is still above about
+* its threshold); 4 um (was 2.5) lets the pull-up follow the reset gate's fall sooner when an
+* avalanche ends a reset (quench at ss_cold, 3.0 V: 4.09 -> 4.06 ns)
 XAR SA RSTG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 * XAR2: the same replica on the strong device's gate, so SA rises only once both gates are low
 XAR2 SA RSTS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XAU SA R1B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XAU SA R1B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * SA -> SAB -> ALLOW: SAB's inverter has a low threshold (strong nfet) so ALLOW rises only once SA
 * is well up; the second stage drives the NAND's 48 um nfet
 XA1P SAB SA VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

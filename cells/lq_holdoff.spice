@@ -107,21 +107,24 @@ XMD3N2 D3   S0B  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 p
 * 26.14 / 35.86 / 45.49 ns at tt. The drawn block (layout/lq_holdoff.py) adds about 26 fF of
 * wiring on RCN (the unselected caps' bottom plates to substrate, the cap column) and 1.2 ns in
 * the comparator's inner wiring: +22 % at code 0, +9 % at code 3 with those caps. Sized for the
-* drawn block, they are 5.70 / 8.94 / 11.30 / 13.31 um square, which bring the extracted block's
-* Q to TRIP to within 0.3 % of those tt delays (signoff/lq_holdoff.toml, blk_holdoff, all four
-* codes); the schematic alone is now short of them.
+* drawn block, they were 5.70 / 8.94 / 11.30 / 13.31 um square, which brought the extracted block's
+* Q to TRIP to within 0.3 % of those tt delays; on the drawn channel the longest hold-off (ss_cold,
+* 70 C, a photon in the reset's tail: its RC starts only when the reset is cleared) was then +35.3 /
+* +31.6 / +29.5 / +28.4 % and the shortest (ff_hot, 0 C) -24.3 / -25.0 / -25.5 / -25.8 % at codes
+* 0-3. Each RC part is cut by the fraction that centres the two (7.8 / 4.2 / 2.4 / 1.5 %, from the
+* RC part's 0.197 ns per um2 of cap at tt): 5.19 / 8.66 / 11.12 / 13.19 um square.
 XMB0   CB0  D0   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX0   RCN  GX0  CB0  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XC0   RCN  CB0  sky130_fd_pr__cap_mim_m3_1 w=5.70 l=5.70
+XC0   RCN  CB0  sky130_fd_pr__cap_mim_m3_1 w=5.19 l=5.19
 XMB1   CB1  D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX1   RCN  GX1  CB1  VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
-XC1   RCN  CB1  sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
+XC1   RCN  CB1  sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 XMB2   CB2  D2   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX2   RCN  GX2  CB2  VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
-XC2   RCN  CB2  sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30
+XC2   RCN  CB2  sky130_fd_pr__cap_mim_m3_1 w=11.12 l=11.12
 XMB3   CB3  D3   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX3   RCN  GX3  CB3  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC3   RCN  CB3  sky130_fd_pr__cap_mim_m3_1 w=13.31 l=13.31
+XC3   RCN  CB3  sky130_fd_pr__cap_mim_m3_1 w=13.19 l=13.19
 * GXk = NAND(RUN, Dk)
 XMG0P1 GX0  RUN  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG0P2 GX0  D0   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58

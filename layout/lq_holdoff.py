@@ -179,10 +179,10 @@ def mim_lite(c, x, y, w, l):
 
 def draw_lq_holdoff(ly):
     # the four selectable caps (um, square): the lead may still move them by a percent or two
-    C0_W = C0_L = 5.70
-    C1_W = C1_L = 8.94
-    C2_W = C2_L = 11.30
-    C3_W = C3_L = 13.31
+    C0_W = C0_L = 5.19
+    C1_W = C1_L = 8.66
+    C2_W = C2_L = 11.12
+    C3_W = C3_L = 13.19
     RT_L = 15           # the comparator's tail resistor (XRT)
 
     c = Cell(ly, "lq_holdoff")

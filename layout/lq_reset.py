@@ -2,7 +2,7 @@
 
 Drawn by `make layout` (layout/channel.py), which writes build/gds/lq_reset.gds.
 
-XMRS (96 um in 12 fingers of 8 um) on the left, XMRW (12 um in 2 fingers of 6 um) on its right,
+XMRS (96 um in 12 fingers of 8 um) on the left, XMRW (6 um in 2 fingers of 3 um) on its right,
 both with their gate bars on top. Drains (ANODE): a 0.37 um met2 stripe on each, via2s up to one
 met3 plate over both devices (the anode's discharge). Sources (VSS): met2 stripes down to a
 1.2 um met2 bar over the bottom row of the tap ring. One thick-oxide marker over the whole cell.
@@ -42,8 +42,8 @@ def draw_lq_reset(ly):
     kind = "nfet_g5v0d10v5"
     s = mos(c, 0, 0, kind, 96, 0.5, 12)                   # XMRS: drains ANODE, sources VSS
     xw = s["box"][2] + IMP + GAP
-    w = mos(c, xw, 0, kind, 12, 0.5, 2)                   # XMRW
-    hs, hw = 8000, 6000                                   # finger heights
+    w = mos(c, xw, 0, kind, 6, 0.5, 2)                    # XMRW
+    hs, hw = 8000, 3000                                   # finger heights
     x1 = w["box"][2] - IMP                                # right edge of XMRW's diffusion
     # tap ring
     yb0, yb1 = -CLR - TW, -CLR
