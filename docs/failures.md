@@ -339,3 +339,50 @@ schematic.
   finds them in the run's netlist (the nfet_g5v0d10v5 of lq_comparator on ANODE, every finger;
   lq_bias's res_high_po from VREF to VSS). Run again on the five noise folders of that run: 494-665
   sigma; on the schematic at tt 576.3, as before the change.
+- **The comparator_bias_cut fault ended in an error, not a failing row** (CI run of bf15edd): at
+  ff_hot, 3.0 V the patched channel's wake reset never ended, the wake deck's `meas twr` found no
+  RSTG fall, and the next line (`alterparam tph2=`) voided the run, so no item went from pass to
+  fail. Fix: benches/wake.spice presets twr (pass 2 still runs), the bench lists twr in may_fail,
+  and benches/wake_post.py takes a wake reset that never ends as lasting the whole run; the
+  patched copy at ff_hot, 3.0 V then gives wake 579.8 ns (at most 500): a failing row.
+- **CI took over 2 h** (CI run of bf15edd: spec 4808 s, faults 2635 s; the system's limit is
+  7200 s): the ten quench runs took 1024-1536 s each, the 100 holdoff and 50 retrigger runs
+  11151 and 9371 s of CPU. `reltol` 1e-3 in place of 1e-4 moved quench_delay by 0.05-0.1 ns at tt,
+  so it stays; a 200 ps step limit in place of 50 ps gave the same figures (quench at tt 3.80395
+  against 3.80346 ns and at ss_cold 4.2784 against 4.2798 ns; retrigger, holdoff pass 1, wake,
+  held, resetphoton and twochannel to 0.01 ns or better) and is now used in those passes; the
+  retrigger's trip- search lost its fourth ramp (1.4-1.6 mV on margins of 40 mV and more).
+- **The holdoff row was not measured at ss_cold, 70 C** (CI run of bf15edd): the drawn one-shot's
+  reset there (10.5 ns) ran past the sweep that pass 1 sizes, whose B photons ended 0.09 ns short
+  of the span the post script checks. Fix: the sweep runs 1.5 ns longer. Measured there: +35.0 /
+  +31.5 / +29.4 / +28.2 % at codes 0-3 (the worst B across the reset).
+- **DR14 on the drawn leaves: 212-238 mV over VDD** (sign-off run of d0f2fab). Causes, each found
+  by the node's extracted coupling and its waveform in the stress bench: lq_holdoff's PDW and PDWB
+  on neighbouring tracks and their inverter's drain beside its gate drop (PDW -0.18 V at PD's
+  rise, +0.09 V at the wake's end), RUN beside RUNB (-0.12 V), the divider's top dv0 beside WAKE
+  (-0.06 V), D1 beside GX0 (-0.14 V at ff_hot); lq_bias's PDB met2 0.2 um from PD's over 28 um
+  (-0.12 V); lq_oneshot's own PD/WAKE gate, whose light PDWB went -0.14 V (WAKE's fall) or
+  +0.12 V (PD's rise) with either stack order; WAKE itself, held by a 1 um nfet, -0.12 V at PD's
+  rise once it drove lq_holdoff alone. Fixes: tracks reordered and spaced, drains and gate drops
+  apart, PDW's inverter 2/1 um, lq_oneshot takes PDW from lq_holdoff (one enable gate and one
+  MIM cap fewer), WAKE's nfet 2 um. A weaker WAKE nfet (0.42/0.5, to slow its fall) was tried
+  and made WAKE -0.25 V. Left: lq_oneshot's RSTI dips to -0.12 V at ss_rclow as RSTN falls at
+  set (its gate and drain drops beside RSTN's in the latch's two columns); pending.
+- **quench_delay 4.28 ns at ss_cold on the drawn leaves** (a photon at the reset's start). The
+  waveforms of one such photon (B 4.3 ns after RST rose, ss_cold, 3.0 V): the strong pulse holds
+  the anode at 0.06 V against the avalanche until RLOW (0.84 ns) and the preset lets go at 1.30 ns;
+  against the 12 um weak device the anode crawls to 0.5 V and Q rises only at 2.42 ns; then ABORT,
+  the reset gate's fall (3.35 ns) and, behind the interlock, the pull-up's gate (3.89 ns): anode
+  at 90 % at 4.20 ns. The strong pulse itself lasted about 1.6 ns, though the anode is below trip-
+  after 0.3 ns. Fix: the weak device 6 um (4.28 -> 4.09 ns), the ALLOW sense pfet 4 um (4.06 ns),
+  the pulse chain's inverters doubled, so RLOW comes sooner (3.65 ns). A 4 um weak device with a
+  faster preset release gave 3.57 ns and was not taken (the smaller margin of a weaker hold for
+  0.08 ns).
+- **holdoff 35.3 % at ss_cold, 70 C, code 0** (the sweep's measure there, once it ran): the RC of
+  a photon in the reset's tail starts only when the reset is cleared (1.9 ns after Q, against
+  the anode's rise 1.55 ns after it), and a cycle's photon A, 81 ns after the previous cycle,
+  holds off 0.7 ns longer than the long-armed one (the difference lies after the RC node's
+  crossing; its cause is not found). With the shortest at ff_hot, 0 C (-24.3 %), code 0's span
+  is 11.9 ns: within +-30 % only if centred. Fix: each code's cap cut by the fraction of its RC
+  part that centres its longest and shortest (7.8 / 4.2 / 2.4 / 1.5 %): +27.5 / -28.9 % at code 0.
+  The spread itself is unchanged.
