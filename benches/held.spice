@@ -20,10 +20,14 @@ CQOUT qout 0 50f
 XD anode ph passive 0 lq_spad vex={vddh-0.05} stuck=1
 VPASS passive 0 0
 VPH ph 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0)
+* KLU: the same waveforms as the default solver to 0.4 ps at tt, in 0.84 of the time
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* only what the post script and the measures read (about 0.93 of the time of saving all)
+save v(anode) v(xd.lat) v(xfe.xch.q) v(xfe.xch.rst) v(qout)
 * at most 200 ps a step (50 ps gave the same figures to 0.002 ns at tt)
 tran 20p 420n 0 200p
 wrdata held.txt v(anode) v(xd.lat) v(xfe.xch.q) v(xfe.xch.rst) v(qout)

@@ -31,10 +31,14 @@ VPASS passive 0 0
 VPHA pha 0 PULSE(0 1 {tph1} 50p 50p 300p {per} {nsw})
 VPHB phb 0 PULSE(0 1 {tph1 + tb} 50p 50p 300p {per + dsw} {nsw})
 BPH ph 0 V = v(pha) + v(phb)
+* KLU: the same waveforms as the default solver to 0.4 ps at tt, in 0.84 of the time
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* only what the post script and the measures read (about 0.93 of the time of saving all)
+save v(vdd) v(anode) v(xd.lat) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.rstg) v(phb)
 tran 20p 470n 0 50p
 wrdata pass1.txt v(anode) v(xd.lat) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.rstg)
 let half = v(vdd)[0] / 2
@@ -47,9 +51,11 @@ let tend = 400n + nswv * 90n + 10n
 alterparam tb = $&tbv
 alterparam nsw = $&nswv
 reset
-* at most 200 ps a step (50 ps in pass 1): at tt, 3.0 V the figure was 50 ps's to 0.001 ns; the
-* edges are stepped finer by the truncation-error control
-tran 20p $&tend 0 200p
+* at most 1 ns a step (50 ps in pass 1): the edges are stepped finer by the truncation-error
+* control. At tt, 3.0 V on the drawn leaves the figure was 3.1475 ns against 3.1486 ns with 200 ps
+* (and 200 ps's had been 50 ps's to 0.001 ns), the re-armed case's 2.683 against 2.689 ns, in 0.88
+* of the time
+tran 20p $&tend 0 1n
 wrdata pass2.txt v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(phb)
 .endc
 .end

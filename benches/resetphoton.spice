@@ -22,10 +22,14 @@ VPASS passive 0 0
 VPH1 ph1 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0)
 VPHT pht 0 PULSE(0 1 305n 50p 50p 150p 0.5n 61)
 BPH ph 0 V = v(ph1) + v(pht)
+* KLU: the same waveforms as the default solver to 0.4 ps at tt, in 0.84 of the time
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* only what the post script and the measures read (about 0.93 of the time of saving all)
+save v(anode) v(xd.iav) v(xfe.xch.rst) v(qout)
 * at most 200 ps a step (50 ps gave the same counts at tt)
 tran 20p 420n 0 200p
 wrdata resetphoton.txt v(anode) v(xd.iav) v(xfe.xch.rst) v(qout)

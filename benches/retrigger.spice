@@ -21,7 +21,9 @@ Lecquen retrigger: spurious quenches in the 1 us after reset with no photon, hol
 * fourth ramp at 0.22 mV/ns, dropped to save a fifth of the run, read the margin 1.4 mV larger at
 * tt, code 0, 3.6 V and 1.6 mV larger at ss_rclow, 3.0 V, against margins of 40 mV and more).
 * Pass 1 steps at most 200 ps: its figures were those of 50 ps to 0.002 ns and 0.0001 mV at tt
-* (code 0, 3.6 V), in two thirds of the time.
+* (code 0, 3.6 V), in two thirds of the time. Pass 2 steps at most 1 ns (the anode is a straight
+* ramp, and Q's fall is stepped finer by the truncation-error control): the margin at tt, code 0,
+* 3.6 V on the drawn leaves was 185.31 mV against 185.19 mV with 200 ps.
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
 .include $ROOT/cells/lq_channel.spice
@@ -44,10 +46,14 @@ VPHEN phen 0 {phx}
 * pass 2's bench source on the anode (1e12 ohm in pass 1: 0.4 pA at most into the anode)
 RT anode nt {rtx}
 VT nt 0 PWL(0 0.05 300n 0.05 300.5n 0.45 308n 0.45 308.5n {vhi} 333.5n {vlo} 340n {vlo})
+* KLU: the same waveforms as the default solver to 0.4 ps at tt, in 0.84 of the time
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* only what the post script and the measures read (about 0.93 of the time of saving all)
+save v(vdd) v(anode) v(xd.lat) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.qen) v(xfe.xch.rstg) v(xfe.xch.xdrv.pug) v(qout)
 tran 20p 1420n 0 200p
 wrdata retrigger.txt v(anode) v(xd.lat) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.qen) v(xfe.xch.rstg) v(xfe.xch.xdrv.pug) v(qout)
 * pass 2: no photon, code 3, the anode on the bench source; three ramps (a failed meas keeps its
@@ -59,7 +65,7 @@ alterparam rtx = 0.01
 alterparam vhi = 0.26
 alterparam vlo = 0.09
 reset
-tran 0.2n 334n 0 0.2n
+tran 0.2n 334n 0 1n
 let vhalf = v(vdd)[0]/2
 let c = -1
 meas tran c find v(anode) when v(xfe.xch.q)=vhalf fall=1 from=308.5n to=333.5n
@@ -69,7 +75,7 @@ if c > 0
   alterparam vhi = $&hi
   alterparam vlo = $&lo
   reset
-  tran 0.2n 334n 0 0.2n
+  tran 0.2n 334n 0 1n
   let vhalf = v(vdd)[0]/2
   let c = -1
   meas tran c find v(anode) when v(xfe.xch.q)=vhalf fall=1 from=308.5n to=333.5n
@@ -80,7 +86,7 @@ if c > 0
   alterparam vhi = $&hi
   alterparam vlo = $&lo
   reset
-  tran 0.2n 334n 0 0.2n
+  tran 0.2n 334n 0 1n
   wrdata trip_ramp.txt v(anode) v(xfe.xch.q) v(vdd)
 else
   echo "note: pass 2 lost trip- on a ramp (Q did not fall on it); trip_ramp.txt not written"

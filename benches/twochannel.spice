@@ -30,10 +30,14 @@ VPASS1 pass1 0 0
 VPASS2 pass2 0 0
 VPH0 ph0 0 0
 VPH ph 0 PWL(0 0 {tph1} 0 {tph1+50p} 1 {tph1+350p} 1 {tph1+400p} 0)
+* KLU: the same waveforms as the default solver to 0.4 ps at tt, in 0.84 of the time
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* only what the post script and the measures read (about 0.93 of the time of saving all)
+save v(anode2) v(xd2.iav) v(xch2.q) v(xch2.rst) v(xch2.qen) v(vref) v(qout1) v(anode1)
 * at most 200 ps a step (100 ps gave the same figures at tt)
 tran 20p 1420n 0 200p
 wrdata twochannel.txt v(anode2) v(xd2.iav) v(xch2.q) v(xch2.rst) v(xch2.qen) v(vref) v(qout1) v(anode1)

@@ -23,10 +23,14 @@ VPASS passive 0 0
 VPHT pht 0 PULSE(0 1 45n 50p 50p 300p 25n)
 VPHS phs 0 PWL(0 0 {tph2} 0 {tph2+50p} 1 {tph2+350p} 1 {tph2+400p} 0)
 BPH ph 0 V = {train} * v(pht) + v(phs)
+* KLU: the same waveforms as the default solver to 0.4 ps at tt, in 0.84 of the time
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* only what the post script and the measures read (about 0.93 of the time of saving all)
+save v(vddh) v(pd) v(anode) v(xd.iav) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv.pug) v(xfe.xch.abort)
 * at most 200 ps a step, both passes (50 ps gave the same figures to 0.01 ns at tt)
 tran 20p 600n 0 200p
 wrdata pass1.txt v(pd) v(anode) v(xd.iav) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv.pug) v(xfe.xch.abort)

@@ -1,5 +1,5 @@
 * lq_bias: Lecquen bias. The bench current IBIAS sets the gate line VBN (shared with a second
-* channel later); a folded 10 uA copy through res_high_po makes VREF = 0.20 V at tt.
+* channel later); a folded 10 uA copy through res_high_po makes VREF = 0.204 V at tt.
 *
 * Ports
 *   IBIAS  10 uA pushed into the pin by the bench's own source (not a supply); flows into the
@@ -7,7 +7,7 @@
 *   PD     1 = all channels down: the VREF copy is cut (VREF pulled to 0 V through the resistor,
 *          leakage only); VBN stays alive while IBIAS flows
 *   VBN    gate line of every nfet mirror from this bias (lq_comparator's XMNB); no DC load
-*   VREF   0.20 V at tt (res_high_po tracks its corner: about 0.21 V at ss_cold, 0.18 V at ff_hot);
+*   VREF   0.204 V at tt (res_high_po tracks its corner: 0.217 V at ss_cold, 0.182 V at ff_hot);
 *          drives only the reference-side input gate of lq_comparator; 0.5 pF MIM on it
 *   VDD VSS  1.62-1.98 V, ground
 * Current from VDD while awake: 20 uA (10 uA diode leg XMP0 + 10 uA copy into the resistor).
@@ -41,9 +41,10 @@ XMP1 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2
 * PD pull-up: PBIAS at VDD turns the mirror fully off, so VREF falls to 0 V (no floating node)
 XMP2 PBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
 
-* VREF resistor: 20 kohm of res_high_po at tt, w = 1 and 61 um2 for matching (2.1 %/um -> 0.26 %);
-* length set for VREF = 0.200 V at tt
-XR VREF VSS VSS sky130_fd_pr__res_high_po w=1 l=61.1
+* VREF resistor: 20.4 kohm of res_high_po at tt, w = 1 and 62 um2 for matching (2.1 %/um -> 0.26 %);
+* length set so that the resistor's corners sit evenly in VREF's 0.18-0.22 V window: 182.2 / 203.9 /
+* 217.1 mV at ff_hot / tt / ss_cold drawn (61.1 um, centred on 0.200 V at tt, gave 178.8 at ff_hot)
+XR VREF VSS VSS sky130_fd_pr__res_high_po w=1 l=62.3
 * VREF decoupling, 0.5 pF (16 x 16 um MIM): takes the comparator's kickback (the pair's CS node jumps
 * about 0.2 V each edge) with a 10 ns time constant against the 20 kohm
 XC VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -33,23 +33,31 @@ XMLAN2 RSTN RSTI VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMLBP1 lb1  CLR  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLBP2 RSTI RSTN lb1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lb1: 32 fF. CLR rising with RSTN already high (PD) leaves lb1 between two off pfets and drove it
-* to VDD + 0.41 V; the other order does the same every cycle (RSTN rises after CLR)
+* to VDD + 0.41 V; the other order does the same every cycle (RSTN rises after CLR), and with
+* RSTN's pfet at the rail lb1 sits about 0.8 V low between resets: RSTI's rise at set waits for the
+* cap to charge, and RSTI, held by no device meanwhile, went to -0.156 V (drawn, ss_rclow)
 XCLB  lb1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMLBN1 RSTI CLR  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * RSTN's nfet holds RSTI at 0 V between resets (the clear's nfet pulls it down) and at set, while
 * RSTN falls: 2 um; RSTN's fall drew RSTI to -0.111 V with 1 um, -0.163 V with 0.42 um, -0.094 V
 * with 2 um and -0.092 V with 3 um (stress, ss_rclow)
 XMLBN2 RSTI RSTN VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* clear: CLRB = NOR(ABORT, QLD, TMX, PDW); CLR = not CLRB
-XMCLP0 cl0  ABORT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clear: CLRB = NOR(ABORT, QLD, TMX, PDW); CLR = not CLRB. The stack's order, rail to CLRB: the
+* weakly driven timer outputs TMX and QLD (0.5 um inverters) at the rail, the strongly driven ABORT
+* and PDW next to CLRB, so that the fast edges (ABORT from lq_control, PDW) swing the channels of
+* strongly held gates only. With ABORT at the rail and TMX third, an abort as the 7 ns bound ran
+* out (TMXB at mid-rail, TMX barely held) swung the on TMX pfet's channel with CLRB and drew TMX
+* to -0.18 V on the drawn block (stress, ss_rclow)
+XMCLP0 cl0  TMX  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCLP1 cl1  QLD  cl0  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCLP2 cl2  TMX  cl1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCLP2 cl2  ABORT cl1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCLP3 CLRB PDW  cl2  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cl1: 32 fF; QLD and TMX can rise together (Q falls near the end of a 7 ns RST): VDD + 0.41 V
-* without it. Nfets 1 um (QLD, TMX) to pull the caps' charge down at the clear's start; PDW's
+* cl0: 32 fF; TMX and QLD can rise together (Q falls near the end of a 7 ns RST) and leave cl0
+* between two pfets turning off (VDD + 0.41 V without it, when the pair stood second and third).
+* Nfets 1 um (QLD, TMX) to pull the caps' charge down at the clear's start; PDW's
 * 1.5 um holds CLRB against the PDW pfet's channel charge at PD's edge (PDW is 1 in PD, so no
 * leakage); 32 fF on CLRB itself for the rest (CLRB reached VDD + 0.18 V)
-XCC1  cl1  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCC1  cl0  VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMCLN1 CLRB QLD  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLN2 CLRB TMX  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLN3 CLRB PDW  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58

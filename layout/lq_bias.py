@@ -45,8 +45,8 @@ def res_serp(c, x, y, w, leg, pitch, n):
 
 
 # XR folded into four legs 2.4 um apart. Magic extracts each bend as 2.4 um of length, so the legs
-# are (61.1 - 3 x 2.4) / 4 = 13.475 um for the schematic's 61.1 um.
-XR_LEG = 13.475
+# are (62.3 - 3 x 2.4) / 4 = 13.775 um for the schematic's 62.3 um.
+XR_LEG = 13.775
 
 
 def draw_lq_bias(ly):

@@ -28,9 +28,9 @@ DEV = {
     "XMLBP2": (P, 2, 0.25, "lb1", "RSTI", "RSTN"),
     "XMLBN1": (N, 1, 0.15, "VSS", "RSTI", "CLR"),
     "XMLBN2": (N, 2, 0.15, "VSS", "RSTI", "RSTN"),
-    "XMCLP0": (P, 2, 0.25, "VDD", "cl0", "ABORT"),
+    "XMCLP0": (P, 2, 0.25, "VDD", "cl0", "TMX"),
     "XMCLP1": (P, 2, 0.25, "cl0", "cl1", "QLD"),
-    "XMCLP2": (P, 2, 0.25, "cl1", "cl2", "TMX"),
+    "XMCLP2": (P, 2, 0.25, "cl1", "cl2", "ABORT"),
     "XMCLP3": (P, 2, 0.25, "cl2", "CLRB", "PDW"),
     "XMCLN1": (N, 1, 0.15, "VSS", "CLRB", "QLD"),
     "XMCLN2": (N, 1, 0.15, "VSS", "CLRB", "TMX"),
@@ -67,7 +67,7 @@ DEV = {
 # clear's power-down input, comes from lq_holdoff). XRT stands left of the rows, XRQ right of them.
 COLS = [
     ("XMTAP", "XMTAN"), (None, "XMTD"), ("XMTCP", "XMTCN"), ("XMTEP", "XMTEN"),
-    ("XMCLP2", "XMCLN2"), ("XMCLP1", "XMCLN1"), ("XMCLP0", "XMCLN4"), ("XMCLP3", "XMCLN3"),
+    ("XMCLP2", "XMCLN4"), ("XMCLP1", "XMCLN1"), ("XMCLP0", "XMCLN2"), ("XMCLP3", "XMCLN3"),
     ("XMCIP", "XMCIN"), ("XMLBP1", "XMLBN1"), ("XMLBP2", "XMLBN2"), ("XMLAP2", "XMLAN2"),
     ("XMLAP1", "XMLAN1"), ("XMRIP", "XMRIN"), ("XMROP", "XMRON"),
     ("XMQAP1", "XMQAK"), ("XMQAP2", "XMQAN1"), (None, "XMQAN2"), ("XMQBP", "XMQBN"),
@@ -76,7 +76,7 @@ COLS = [
 # MIM caps: name, side um, top plate net, the column it stands by (None: left of the rows, under
 # XRT), above the pfets (True; the bottom plate drops in met4 to the VSS track) or below the
 # nfets (the bottom plate up to the VSS rail); each row in the order of its columns
-CAPS = [("XCC1", 4, "cl1", 4, True), ("XCLB", 4, "lb1", 9, True), ("XCQA", 3, "qa1", 15, True),
+CAPS = [("XCC1", 4, "cl0", 4, True), ("XCLB", 4, "lb1", 9, True), ("XCQA", 3, "qa1", 15, True),
         ("XCT", 9.15, "TN", None, False), ("XCCB", 4, "CLRB", 6, False),
         ("XCRN", 4, "RSTN", 11, False), ("XCQB", 3, "QLAB", 18, False),
         ("XCQ", 4.5, "QN", 19, False)]
@@ -85,9 +85,9 @@ RES_L = [("XRT", 0.35, 49, "TMA", "TN")]        # left of the rows
 # channel tracks, 0 next to the nfets, and the nets on each (hand-packed from the x spans that
 # SPANS=1 prints, 0.7 um apart on a track); the nets that only pfets reach on the top ones, so
 # that a pfet's drop and the nfet's under it never meet
-TRACK_NETS = [["VSS"], ["TN", "TMX", "ABORT", "PDW"],
+TRACK_NETS = [["VSS"], ["TN", "ABORT", "PDW"],
               ["TMA", "TMXB", "CLRB", "RSTI", "RST", "Q", "QLAB", "QLDB"],
-              ["RSTB", "QN"], ["QLD"], ["CLR", "RSTN", "QLA"], ["TRIP"],
+              ["RSTB", "QN"], ["QLD"], ["CLR", "RSTN", "QLA"], ["TMX", "TRIP"],
               ["cl1", "lb1", "la1", "qa1"], ["cl2"], ["cl0"]]
 TRACK = {n: k for k, nets in enumerate(TRACK_NETS) for n in nets}
 PORTS = ["TRIP", "Q", "ABORT", "PDW", "RST", "RSTB"]

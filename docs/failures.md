@@ -386,3 +386,24 @@ schematic.
   is 11.9 ns: within +-30 % only if centred. Fix: each code's cap cut by the fraction of its RC
   part that centres its longest and shortest (7.8 / 4.2 / 2.4 / 1.5 %): +27.5 / -28.9 % at code 0.
   The spread itself is unchanged.
+- **VREF 178.8 mV at ff_hot** (lq_bias's row, at least 180 mV): the VREF resistor's 61.1 um set
+  0.200 V at tt, and res_high_po's low corner at 70 C took 10.6 % off. The window is 18 % of
+  200 mV wide and the resistor's corners span 17 %: fix, the resistor 62.3 um, so that its corners
+  sit evenly in the window (signoff run of lq_bias.toml: 182.2 / 203.9 / 217.1 mV at ff_hot / tt /
+  ss_cold, drawn).
+- **The comparator_bias_cut fault's patch no longer applied** (found by `patch --dry-run` on a
+  copy): commit 2b64efa changed the XHLD and XOS lines that the patch held as context. Fix: the
+  patch made again against the present cells/lq_channel.spice (the same one-line change).
+- **DR14 at lq_oneshot's TMX after the quench repair: 177 mV over VDD at ss_rclow** (stress bench,
+  drawn leaves, commit 8fdd76f's cells): a photon at a reset's start now aborts the reset about
+  6.5 ns in, as the 7 ns bound is running out (TMXB at mid-rail, TMX barely held by its 0.5 um
+  inverter). ABORT, at the rail of the clear's pfet stack, dropped the stack's nodes with CLRB,
+  and the on TMX pfet's channel (third in the stack) and TMX's track beside CLRB's drew TMX to
+  -0.18 V. Fix: the stack's order TMX, QLD (the weakly driven timer outputs) at the rail, ABORT and
+  PDW next to CLRB, the 32 fF cap moved to the node between TMX's and QLD's pfets, and TMX's track
+  moved beside static nets only: TMX left the worst list (122 mV at ss_rclow, now lq_oneshot's RSTI
+  at set, lq_control's QENB as Q rises in an abort, lq_holdoff's PDWB at the wake's end). Tried
+  and dropped: RSTN's pfet at the rail of RSTI's pull-up: RSTI then waits for lb1's cap to charge
+  at set, and went to -0.156 V.
+  Also tried and dropped: WAKE's pfet at the rail of lq_holdoff's PDWB gate (PDWB -0.119 V and
+  PDW against dv0 118 mV at ss_rclow, against -0.116 V before).
