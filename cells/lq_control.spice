@@ -48,7 +48,9 @@ XMRBN RSTB RST  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=
 * ---- bias-settle timer: SDRV = not PD charges SN through 400 kohm into 0.6 pF (about
 * 150 ns to the first inverter's threshold at tt); PD discharges SN at once (restore).
 XMSDP SDRV PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSDN SDRV PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* SDRV's nfet 1 um: it holds SDRV at 0 V while PD falls through it (0.5 um: -0.106 V, ss_rclow,
+* drawn; a 2 um pfet made it -0.108 V)
+XMSDN SDRV PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRS   SDRV SN   VSS sky130_fd_pr__res_high_po w=0.35 l=398
 XCS   SN   VSS  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 XMSR  SN   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -113,7 +115,10 @@ XMTAN TWA  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 XRTW  TWA  TWN   VSS sky130_fd_pr__res_high_po w=0.35 l=49
 XCTW  TWN  VSS   sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15
 XMTD  TWN  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTCP TWDB TWN   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TWDB's pfet 0.5 um: its rise at the wake reset's end is not timed, and its speed kicks TWD, high
+* after the bound, over VDD before it falls (drawn, ss_rclow: +0.112 V with 1 um, +0.108 V with
+* 0.5 um; the rest is wiring, DR14 open)
+XMTCP TWDB TWN   VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMTCN TWDB TWN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMTEP TWD  TWDB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTEN TWD  TWDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -144,11 +149,12 @@ XMDBP1 db1  PD    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 XMDBP2 WDONE WDONEN db1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDBN1 WDONE PD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMDBN2 WDONE WDONEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* WAKE = not WDONE (drives lq_holdoff's enable gate, about 10 fF). Nfet 2 um: it holds WAKE at
+* WAKE = not WDONE (drives lq_holdoff's enable gate, about 10 fF). Nfet 4 um: it holds WAKE at
 * 0 V while PD's rise couples in through lq_holdoff's enable stack (drawn, 1 um: -0.12 V at ss, DR14;
-* a 0.42/0.5 nfet, tried to slow WAKE's fall, let it reach -0.25 V)
+* 2 um: -0.10 V once that stack's WAKE nfet was 2 um; a 0.42/0.5 nfet, tried to slow WAKE's fall,
+* let it reach -0.25 V)
 XMWKP WAKE WDONE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMWKN WAKE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWKN WAKE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- reset asked: REQB = OAI21 = not ((RST or WRST) and PDB); REQ = not REQB
 * PDB's nfet next to REQB: at PD, PDB falls with RST = WRST = 0, and at the bottom it left rr1 at
@@ -184,7 +190,10 @@ XCTI  ti1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMTIP1 TDB  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIP2 ti2  RLOW  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIP3 TDB  TD    ti2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTTP TD   TDB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TD's pfet 2 um (and YB's TD nfet 2 um below): TD, and Y behind it, up sooner after RLOW. With
+* 1 um each, a photon at a reset's start raised Q 0.2 ns before Y: QENB, held high through Y's
+* pfet alone, was kicked to VDD + 0.12 V by Q's rise (stress, ss_rclow, drawn leaves)
+XMTTP TD   TDB   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTTN TD   TDB   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * TD: 18 fF; a slow signal (it only has to be up before Q can rise after RLOW) whose light node the
 * edges of the gates it drives pushed 0.12 V past the rails (DR14)
@@ -212,7 +221,9 @@ XCAB  ab1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMABP1 ABORTB Q  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMABP2 ABORTB TD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAOP ABORT ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAON ABORT ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* ABORT's nfet 2 um: it holds ABORT near 0 V against its neighbours' edges (drawn, ss_rclow:
+* -0.125 V with 0.5 um, -0.112 V with 1 um, -0.104 V with 2 um; DR14 open)
+XMAON ABORT ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- quench enable, the fast path: QENB = not ((Q and Y) or HOLD), one stage from Q; QEN = not
 * QENB. Y = (RSTB and WRSTB) or TD is made apart (YB, an AOI21, then an inverter): its inputs move
@@ -223,7 +234,7 @@ XMAON ABORT ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 
 * QENB swings (below QENB it pulled HOLD to -0.22 V at each quench).
 XMYN1 YB   RSTB  ya1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMYN2 ya1  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMYN3 YB   TD    VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMYN3 YB   TD    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMYP1 ya2  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMYP2 YB   RSTB  ya2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMYP3 YB   WRSTB ya2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -234,7 +245,11 @@ XMQNN1 QENB Q     qe1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XMQNN2 qe1  Y     VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNN4 QENB HOLD  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQNP1 QENB Q     qe3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMQNP2 QENB Y     qe3 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Y's pfet 4 um (was 6): Y's rise (TD up after RLOW) kicked QENB through this pfet's gate charge
+* to VDD + 0.09 V at ff_hot once TD and YB were made faster; with this block's schematic 4 um held
+* QENB in an abort at ss_cold; drawn, an abort at ss_rclow still takes it to VDD + 0.114 V (DR14
+* open)
+XMQNP2 QENB Y     qe3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQNP4 qe3  HOLD  VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMQIP QEN  QENB  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQIN QEN  QENB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -247,14 +262,17 @@ XMQIN QEN  QENB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * it 0.13 V over VDD, DR14)
 XMRSN1 RSTRB REQ  rs1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRSN2 rs1  ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRSK  rs1  ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* rs1's keeper 2 um: REQ and ABORTB falling together (an avalanche as the reset ends) leave rs1
+* between two nfets turning off (drawn, ss_cold: -0.125 V with 1 um, -0.121 V with 2 um; DR14 open)
+XMRSK  rs1  ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCRS  rs1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * RSTRB's pfets 2/0.15 um (were 3/0.25): as much drive, less gate charge. When an avalanche comes
 * as the reset ends, REQ and ABORTB fall together and their pfets' gates drew RSTRB to -0.104 V
 * (stress, ss_rclow). Both sit at VDD on both sides in power-down (no leakage path). The abort's
-* Q to RST_H fall went from 375-392 ps to 331-351 ps there.
-XMRSP1 RSTRB ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRSP2 RSTRB REQ  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Q to RST_H fall went from 375-392 ps to 331-351 ps there. 1.5 um on the drawn block: the two
+* gates' charge drew RSTRB to -0.120 V at ss_cold with 2 um, -0.111 V with 1.5 um (DR14 open).
+XMRSP1 RSTRB ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMRSP2 RSTRB REQ  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * RSTR pfet 2 um: RSTR's fall is not the fast edge (RSTRB's rise is, at the shifter's MN1); with
 * 4 um RSTRB's fast rise kicked RSTR to VDD + 0.122 V through this pfet's gate before it fell, with
 * 3 um to VDD + 0.113 V (stress, ss_rclow, an abort at the end of a reset)

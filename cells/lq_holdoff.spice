@@ -29,7 +29,9 @@ XMENP2 PDWB WAKE en1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 * en1: about 18 fF; the PD pfet's channel charge pushed it 0.1 V over VDD at PD's edge
 XCEN  en1  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMENN1 PDWB PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMENN2 PDWB WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* WAKE's nfet 2 um: at the wake's end WAKE falls fast and this nfet alone holds PDWB while its
+* gate falls; the WAKE pfet's gate charge drew PDWB to -0.116 V with 0.5 um (stress, ss_rclow)
+XMENN2 PDWB WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PDW drives the divider switch's 8 um gate and lq_oneshot's clear; pfet 2 um and nfet 1 um (were
 * 0.5) hold it near its rails while PDWB's edge couples in (drawn: with 0.5 um PDW reached -0.18 V
 * and 1.73 V, with a 1 um pfet VDD + 0.08 V at the wake's end, DR14, stress bench)

@@ -28,7 +28,12 @@ XMLAP2 RSTN RSTI la1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 * RSTN: 32 fF; when the clear drops RSTI, XMLAP2 turning on pulled RSTN (held by no device) to
 * -0.23 V (ff_hot), -0.29 V (ss_cold); RSTI's own dip at set falls with it
 XCRN  RSTN VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XMLAN1 RSTN TRIP VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TRIP's nfet 0.75 um: RSTN falls at set more slowly. The pair's drawn gate-to-drain coupling
+* (RSTI-RSTN 2.2 fF extracted, much of it the devices' own poly beside their drain stripes) let
+* RSTN's fall with 1 um draw RSTI, held by one nfet whose gate is RSTN itself, to -0.12 V (stress,
+* ss_rclow). 0.5 um also cleared it but added 0.43 ns to the hold-off's fixed part (ss_cold, 70 C,
+* code 0: 29.7 %); 0.75 um adds 0.16 ns (28.3 %)
+XMLAN1 RSTN TRIP VSS  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 XMLAN2 RSTN RSTI VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLBP1 lb1  CLR  VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLBP2 RSTI RSTN lb1  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,7 +95,9 @@ XMQAK  qa1  RSTB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * RSTB pfet (not tried) would add to QLD's RC. qa1 is charged with the cap at RSTB's fall, before
 * QLA has to rise.
 XCQA  qa1  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMQAN1 QLA  Q     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Q's nfet 1 um: it holds QLA at 0 V through Q's fall in a reset (RSTB low), when the Q pfet's
+* gate charge pulls QLA down (0.5 um: -0.100 V, stress, ss_rclow, drawn)
+XMQAN1 QLA  Q     VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQAN2 QLA  RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * QLAB: pfet 0.5 um and 18 fF; QLA's fast rise drove QLAB 0.11 V over VDD
 XMQBP  QLAB QLA   VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -103,7 +110,9 @@ XMQCP  QLDB QN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=
 XMQCN  QLDB QN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * QLD pfet 0.5 um: with 1 um QLD overshot VDD by 0.10-0.12 V as it fell
 XMQEP  QLD  QLDB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMQEN  QLD  QLDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* QLD nfet 1 um: it holds QLD at 0 V while QLDB falls through mid-rail, when an abort comes as the
+* timer runs out (0.5 um: QLD -0.08 V against the clear stack's cl1 at +0.05 V, ss_cold, drawn)
+XMQEN  QLD  QLDB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- TMX: "RST has been high for about 7 ns" (bounds RST when Q stays 1)
 * TMA = RST (own inverter) charges TN through 50 kohm; RSTB discharges it at once.
@@ -112,11 +121,15 @@ XMTAN  TMA  RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 XRT   TMA  TN    VSS sky130_fd_pr__res_high_po w=0.35 l=49
 XCT   TN   VSS   sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15
 XMTD   TN   RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTCP  TMXB TN    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TMXB's pfet 0.5 um: TMXB's rise at a reset's end (TN discharged at once) is not timed, and its
+* speed kicked TMX, high after a bounded reset, over VDD before it fell (1 um: +0.103 V, ss_rclow)
+XMTCP  TMXB TN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMTCN  TMXB TN    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * TMX pfet 0.5 um: TMX's rise (the 7 ns bound) is not timed to 0.1 ns; at 1 um TMXB's rise at a
 * reset's end kicked TMX to VDD + 0.096 V (stress, ss_rclow)
 XMTEP  TMX  TMXB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMTEN  TMX  TMXB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* TMX nfet 1 um: it holds TMX at 0 V while TMXB falls through mid-rail, when an abort's CLRB fall
+* couples in through the clear's TMX nfet (0.5 um: -0.119 V, ss_rclow, drawn)
+XMTEN  TMX  TMXB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lq_oneshot

@@ -82,7 +82,7 @@ N1BROW = [
     ("MG0N1", N, 1, 0.15, 1, "g0a", "GX0", "RUN"),
     ("MG0N2", N, 1, 0.15, 1, "VSS", "g0a", "D0"),
     ("MPWN", N, 1, 0.15, 1, "PDW", "VSS", "PDWB"),
-    ("MENN2", N, 0.5, 0.15, 1, "PDWB", "VSS", "WAKE"),
+    ("MENN2", N, 2, 0.15, 1, "PDWB", "VSS", "WAKE"),
     ("MENN1", N, 0.5, 0.15, 1, "VSS", "PDWB", "PD"),
 ]
 P2ROW = [

@@ -22,7 +22,7 @@ P, N = "pfet_01v8", "nfet_01v8"
 DEV = {
     "XMLAP1": (P, 2, 0.25, "VDD", "la1", "TRIP"),
     "XMLAP2": (P, 2, 0.25, "la1", "RSTN", "RSTI"),
-    "XMLAN1": (N, 1, 0.15, "VSS", "RSTN", "TRIP"),
+    "XMLAN1": (N, 0.75, 0.15, "VSS", "RSTN", "TRIP"),
     "XMLAN2": (N, 1, 0.15, "VSS", "RSTN", "RSTI"),
     "XMLBP1": (P, 2, 0.25, "VDD", "lb1", "CLR"),
     "XMLBP2": (P, 2, 0.25, "lb1", "RSTI", "RSTN"),
@@ -45,7 +45,7 @@ DEV = {
     "XMQAP1": (P, 2, 0.25, "VDD", "qa1", "RSTB"),
     "XMQAP2": (P, 2, 0.25, "qa1", "QLA", "Q"),
     "XMQAK": (N, 1, 0.15, "VSS", "qa1", "RSTB"),
-    "XMQAN1": (N, 0.5, 0.15, "VSS", "QLA", "Q"),
+    "XMQAN1": (N, 1, 0.15, "VSS", "QLA", "Q"),
     "XMQAN2": (N, 0.5, 0.15, "VSS", "QLA", "RSTB"),
     "XMQBP": (P, 0.5, 0.25, "VDD", "QLAB", "QLA"),
     "XMQBN": (N, 0.5, 0.15, "VSS", "QLAB", "QLA"),
@@ -53,14 +53,14 @@ DEV = {
     "XMQCP": (P, 1, 0.25, "VDD", "QLDB", "QN"),
     "XMQCN": (N, 0.5, 0.15, "VSS", "QLDB", "QN"),
     "XMQEP": (P, 0.5, 0.25, "VDD", "QLD", "QLDB"),
-    "XMQEN": (N, 0.5, 0.15, "VSS", "QLD", "QLDB"),
+    "XMQEN": (N, 1, 0.15, "VSS", "QLD", "QLDB"),
     "XMTAP": (P, 1, 0.25, "VDD", "TMA", "RSTB"),
     "XMTAN": (N, 0.5, 0.15, "VSS", "TMA", "RSTB"),
     "XMTD": (N, 1, 0.15, "VSS", "TN", "RSTB"),
-    "XMTCP": (P, 1, 0.25, "VDD", "TMXB", "TN"),
+    "XMTCP": (P, 0.5, 0.25, "VDD", "TMXB", "TN"),
     "XMTCN": (N, 0.5, 0.15, "VSS", "TMXB", "TN"),
     "XMTEP": (P, 0.5, 0.25, "VDD", "TMX", "TMXB"),
-    "XMTEN": (N, 0.5, 0.15, "VSS", "TMX", "TMXB"),
+    "XMTEN": (N, 1, 0.15, "VSS", "TMX", "TMXB"),
 }
 # columns left to right: (pfet, nfet), either may be None. The clear's path in a line: the TMX
 # timer, the clear gate, its inverter, the latch, RSTB and RST; then the QLD timer (PDW, the
@@ -84,13 +84,22 @@ RES = [("XRQ", 0.35, 19, "QLA", "QN")]          # right of the rows
 RES_L = [("XRT", 0.35, 49, "TMA", "TN")]        # left of the rows
 # channel tracks, 0 next to the nfets, and the nets on each (hand-packed from the x spans that
 # SPANS=1 prints, 0.7 um apart on a track); the nets that only pfets reach on the top ones, so
-# that a pfet's drop and the nfet's under it never meet
+# that a pfet's drop and the nfet's under it never meet. DR14 (stress bench): TMX and QLA beside
+# static nets (TMX beside CLRB drew TMX to -0.18 V at an abort; QLA's fall beside QLD, and RSTB's
+# rise beside QLD, kicked the weakly held QLD by 0.08-0.10 V), QLD between cl1 and cl0
 TRACK_NETS = [["VSS"], ["TN", "ABORT", "PDW"],
               ["TMA", "TMXB", "CLRB", "RSTI", "RST", "Q", "QLAB", "QLDB"],
-              ["RSTB", "QN"], ["QLD"], ["CLR", "RSTN", "QLA"], ["TMX", "TRIP"],
-              ["cl1", "lb1", "la1", "qa1"], ["cl2"], ["cl0"]]
+              ["RSTB", "QN"], ["cl2"], ["CLR", "RSTN"], ["TMX", "TRIP", "QLA"],
+              ["cl1", "lb1", "la1", "qa1"], ["QLD"], ["cl0"]]
 TRACK = {n: k for k, nets in enumerate(TRACK_NETS) for n in nets}
 PORTS = ["TRIP", "Q", "ABORT", "PDW", "RST", "RSTB"]
+
+# gate drops set further right of the drain than the usual 0.3 um: the latch's cross-coupled pair,
+# whose gate drops ran beside the other side's drain drops (RSTI-RSTN 2.9 fF extracted; RSTN's
+# fall at set drew RSTI to -0.12 V, DR14, stress bench, ss_rclow)
+GATE_OFF = {"XMLBP2": 1000, "XMLAP2": 1000}
+# and the pair's nfets' gate drops set left of their source stripe's centre, away from the drain's
+GATE_LEFT = {"XMLBN2": 200, "XMLAN2": 200}
 
 YNT = 0                 # nfet diffusion tops
 YT0, PITCH = 1100, 700  # first track, track pitch
@@ -138,13 +147,15 @@ def draw_rows(c, dev, cols, tracks, x0=0):
             g = d["g"]
             gy = (g[1] + g[3]) // 2
             if sn == rail:
-                c.rect(M1, x + 15, g[1], g[2], g[3])
-                drop(gn, x + SD // 2, gy, pad=True)
+                gx = x + SD // 2 - GATE_LEFT.get(name, 0)
+                c.rect(M1, min(x + 15, gx - 160), g[1], g[2], g[3])
+                drop(gn, gx, gy, pad=True)
                 xe = xr
             else:
-                c.rect(M1, g[0], g[1], xr + 460, g[3])
-                drop(gn, xr + 300, gy, pad=True)
-                xe = xr + 300
+                off = GATE_OFF.get(name, 300)
+                c.rect(M1, g[0], g[1], xr + off + 160, g[3])
+                drop(gn, xr + off, gy, pad=True)
+                xe = xr + off
             d.update(p=ptype, wf=wf, rail=rail, sn=sn)
             placed[name] = d
             xr_max = max(xr_max, xe)

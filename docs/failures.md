@@ -407,3 +407,43 @@ schematic.
   at set, and went to -0.156 V.
   Also tried and dropped: WAKE's pfet at the rail of lq_holdoff's PDWB gate (PDWB -0.119 V and
   PDW against dv0 118 mV at ss_rclow, against -0.116 V before).
+- **DR14, the rest of the stress figure on the drawn leaves** (stress bench at ss_rclow unless
+  named; each worst device in turn, found by the stress post script's ranking of every 1.8 V
+  device and the waveforms of its nodes). lq_oneshot's RSTI at set (-0.12 V): the latch pair's
+  RSTI-RSTN coupling (2.9 fF extracted; 2.2 fF with the pair's gate drops moved away from the
+  drains, most of the rest the devices' own poly beside their drain stripes); with that coupling
+  zeroed in the extracted netlist RSTI left the list. Fix: TRIP's nfet 0.75 um, so RSTN falls more
+  slowly (0.5 um cleared it too but lengthened the hold-off at ss_cold, 70 C, code 0 to 29.7 %;
+  0.75 um gives 28.3 %; a MIM cap on RSTI would not fit the block's track plan). Then, each a weakly held
+  node kicked by a neighbour's fast edge: TMX over VDD at a bounded reset's end (TMXB's pfet 0.5
+  um), QLA at Q's fall in a reset (Q's nfet 1 um), QLD beside QLA and RSTB (their tracks moved),
+  QLD as an abort meets the timer running out (QLD's nfet 1 um, ss_cold), lq_holdoff's PDWB at
+  the wake's end (WAKE's nfet there 2 um), lq_control's WAKE at PD's rise then (its nfet 4 um),
+  lq_control's QENB as Q rises in an abort before Y (TD's pfet and YB's TD nfet 2 um) and as Y
+  rises (Y's pfet 6 -> 4 um, ff_hot). Result: 85.7 / 98.0 / 94.0 / 98.3 / 94.0 mV at tt /
+  ss_cold / ff_hot / ss_rclow / ff_rchigh (at most 100), with lq_control still its schematic.
+- **lq_control drawn: LVS short WDONE to ti1 (first drawing).** The caps rows are placed in
+  sequence, so XCDD (under the nfets) came to the same x as XCTI (over the pfets) and their met4
+  drops met. Fix: XCDD stands right of XCPR.
+- **lq_control drawn: control_qen_delay 0.122 / 0.168 / 0.098 ns (first drawing).** All of it was
+  wiring (with the wiring caps stripped, 0.124 ns at ss_cold): QENB carried 14.3 fF from seven
+  drops across the channel, 3.2 fF of it to Q (Miller, twice as large). Fix: QENB on two tracks,
+  one by each row, joined by one met2 link; QENB the series devices' first stripe; XMQNN4 beside
+  XMQNN1 (0.112 / 0.153 / 0.090 ns).
+- **lq_control drawn: DR14 211 mV at ss_rclow (first drawing).** Tracks packed for span alone put
+  gate inputs beside their outputs (ABORTB 0.21 V over VDD as Q rose, 3.5 fF between them; ABORT,
+  QON, QWA, PREB, HOLDB, TD and RSTB 0.10-0.16 V past a rail). Fix: each gate's inputs at one end
+  of the channel and its output at the other (Q at the top, the outputs it drives at the bottom,
+  and so for PUOFF/PREB, TDB/TD, SETB/HOLDB, RST/RSTB, ABORTB/ABORT, QWA/QWAB), pfet-only stack
+  nodes at the top, nfet-only at the bottom, such gates' pfets and nfets in separate columns,
+  spacer columns between unrelated gate and drain drops: 110 / 115 mV at ss_rclow / ss_cold on the
+  schematic sizes of that time. Then, on this session's sizes, sizing alone (stress bench, each
+  worst node's waveform): ABORT's nfet 2 um, rs1's keeper 2 um, SDRV's nfet 1 um, TWDB's pfet 0.5
+  um, RSTRB's pfets 1.5 um: 96.9 / 133.3 / 102.0 / 114.5 / 106.9 mV at tt / ss_cold / ff_hot /
+  ss_rclow / ff_rchigh (at most 100). Tried and dropped: QON's Q nfet 1 um (on1 against Q 111 mV at
+  tt), QON's RSTB and WDONE pfets 2 um (QON 146 mV at ss_cold: RSTB's rise at the reset's end
+  kicks QON through them), QON's Q and RSTB pfets 0.5 um with WDONE's 2 um (125 mV at tt), QWDB's
+  pfet 0.5 um (no change at ff_rchigh). Left (DR14 open): QON, rs1, RSTRB and RSTR as an avalanche
+  meets the reset's end (ss_cold), QENB in an abort (ss_rclow), TWD and ABORT (ss_rclow), QWD
+  (ff_hot, ff_rchigh), PREB; each a weakly held node beside its own gate's inputs in the drawn
+  wiring.
