@@ -220,7 +220,10 @@ XCAB  ab1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * kicked ABORTB to VDD + 0.092 V before it fell (stress, ss_rclow)
 XMABP1 ABORTB Q  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMABP2 ABORTB TD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAOP ABORT ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ABORT's pfet 3 um: ABORT's rise ends an aborted reset (lq_oneshot's clear), and the hold-off of a
+* photon in the reset counts it; drawn, with 1 um, ABORTB to ABORT took 0.57 ns at ss_cold (0.23 on
+* the schematic) and that hold-off reached 31.8 % at ss_cold, 70 C, code 0
+XMAOP ABORT ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ABORT's nfet 2 um: it holds ABORT near 0 V against its neighbours' edges (drawn, ss_rclow:
 * -0.125 V with 0.5 um, -0.112 V with 1 um, -0.104 V with 2 um; DR14 open)
 XMAON ABORT ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -235,8 +238,12 @@ XMAON ABORT ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMYN1 YB   RSTB  ya1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMYN2 ya1  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMYN3 YB   TD    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMYP1 ya2  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMYP2 YB   RSTB  ya2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* YB's rise (RSTB falling at a reset's start) starts the pull-up's turn-off, which the reset waits
+* for behind the interlock: TD's pfet 4 um and RSTB's 2 um. With 2 and 1 um it took 1.2 ns from
+* RSTB on the schematic and 1.9 ns drawn (YB's 18 fF cap and 16 fF of wiring) at ss_cold, which
+* lengthened the hold-off's fixed part by 1 ns (35.3 % at ss_cold, 70 C, code 0)
+XMYP1 ya2  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMYP2 YB   RSTB  ya2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMYP3 YB   WRSTB ya2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMYIP Y    YB    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMYIN Y    YB    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -96,7 +96,7 @@ DEV = {
     "XMABK": (P, 0.42, 0.25, "VDD", "ab1", "TD"), "XMABN2": (N, 4, 0.15, "VSS", "ab1", "TD"),
     "XMABP2": (P, 1, 0.25, "VDD", "ABORTB", "TD"),
     "XMABP1": (P, 1, 0.25, "VDD", "ABORTB", "Q"), "XMABN1": (N, 2, 0.15, "ab1", "ABORTB", "Q"),
-    "XMAOP": (P, 1, 0.25, "VDD", "ABORT", "ABORTB"),
+    "XMAOP": (P, 3, 0.25, "VDD", "ABORT", "ABORTB"),
     "XMAON": (N, 2, 0.15, "VSS", "ABORT", "ABORTB"),
     # RSTRB = NAND(REQ, ABORTB), RSTR
     "XMRSK": (P, 2, 0.25, "VDD", "rs1", "ABORTB"), "XMRSN2": (N, 2, 0.15, "VSS", "rs1", "ABORTB"),
@@ -104,8 +104,8 @@ DEV = {
     "XMRSP2": (P, 1.5, 0.15, "VDD", "RSTRB", "REQ"), "XMRSN1": (N, 2, 0.15, "rs1", "RSTRB", "REQ"),
     "XMRSP": (P, 2, 0.25, "VDD", "RSTR", "RSTRB"), "XMRSN": (N, 2, 0.15, "VSS", "RSTR", "RSTRB"),
     # YB = AOI21 (RSTB and WRSTB, or TD), Y
-    "XMYP1": (P, 2, 0.25, "VDD", "ya2", "TD"), "XMYN3": (N, 2, 0.15, "VSS", "YB", "TD"),
-    "XMYP2": (P, 1, 0.25, "ya2", "YB", "RSTB"), "XMYN1": (N, 1, 0.15, "ya1", "YB", "RSTB"),
+    "XMYP1": (P, 4, 0.25, "VDD", "ya2", "TD"), "XMYN3": (N, 2, 0.15, "VSS", "YB", "TD"),
+    "XMYP2": (P, 2, 0.25, "ya2", "YB", "RSTB"), "XMYN1": (N, 1, 0.15, "ya1", "YB", "RSTB"),
     "XMYP3": (P, 1, 0.25, "ya2", "YB", "WRSTB"), "XMYN2": (N, 1, 0.15, "VSS", "ya1", "WRSTB"),
     "XMYIP": (P, 2, 0.25, "VDD", "Y", "YB"), "XMYIN": (N, 2, 0.15, "VSS", "Y", "YB"),
     # QON = NAND3(Q, RSTB, WDONE), QOUT

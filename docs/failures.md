@@ -447,3 +447,9 @@ schematic.
   meets the reset's end (ss_cold), QENB in an abort (ss_rclow), TWD and ABORT (ss_rclow), QWD
   (ff_hot, ff_rchigh), PREB; each a weakly held node beside its own gate's inputs in the drawn
   wiring.
+- **The hold-off 35.3 % at ss_cold, 70 C, code 0 once lq_control was drawn** (holdoff bench; 28.3 %
+  with its schematic). The drawn wiring slowed the reset's start and the abort: RSTB's fall to
+  YB's rise (which starts the pull-up's turn-off that the interlock waits for) went from 1.2 to
+  1.9 ns, and ABORTB to ABORT from 0.23 to 0.57 ns, at ss_cold (stress bench waveforms); the
+  worst hold-off is that of a photon in the reset, which counts the abort. Fix: YB's TD and RSTB
+  pfets 4 and 2 um (1.3 ns), ABORT's pfet 3 um: 29.5 % there, -28.6 % at ff_hot, 0 C, code 0.
