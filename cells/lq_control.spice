@@ -237,7 +237,7 @@ XMAON ABORT ABORTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * QENB swings (below QENB it pulled HOLD to -0.22 V at each quench).
 XMYN1 YB   RSTB  ya1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMYN2 ya1  WRSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMYN3 YB   TD    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMYN3 YB   TD    VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * YB's rise (RSTB falling at a reset's start) starts the pull-up's turn-off, which the reset waits
 * for behind the interlock: TD's pfet 4 um and RSTB's 2 um. With 2 and 1 um it took 1.2 ns from
 * RSTB on the schematic and 1.9 ns drawn (YB's 18 fF cap and 16 fF of wiring) at ss_cold, which
@@ -245,7 +245,10 @@ XMYN3 YB   TD    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMYP1 ya2  TD    VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMYP2 YB   RSTB  ya2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMYP3 YB   WRSTB ya2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMYIP Y    YB    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Y's rise after RLOW (through TD and YB) gates QENB's fall for a photon in the reset's fall:
+* YB's TD nfet 3 um and this pfet 3 um. Drawn, with 2 and 2 um, TD to Y took 0.71 ns at ss_cold
+* (0.41 ns on the schematic) and that photon's onset to quench reached 4.43 ns
+XMYIP Y    YB    VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMYIN Y    YB    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCYB  YB   VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMQNN1 QENB Q     qe1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -276,10 +279,11 @@ XCRS  rs1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * RSTRB's pfets 2/0.15 um (were 3/0.25): as much drive, less gate charge. When an avalanche comes
 * as the reset ends, REQ and ABORTB fall together and their pfets' gates drew RSTRB to -0.104 V
 * (stress, ss_rclow). Both sit at VDD on both sides in power-down (no leakage path). The abort's
-* Q to RST_H fall went from 375-392 ps to 331-351 ps there. 1.5 um on the drawn block: the two
-* gates' charge drew RSTRB to -0.120 V at ss_cold with 2 um, -0.111 V with 1.5 um (DR14 open).
-XMRSP1 RSTRB ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMRSP2 RSTRB REQ  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* Q to RST_H fall went from 375-392 ps to 331-351 ps there. Drawn: ABORTB's pfet 3 um, REQ's 2 um,
+* for the abort's RSTRB rise (ABORTB to RSTRB 0.32 ns at ss_cold with 1.5 um each, 0.18 ns on the
+* schematic); the two gates' charge draws RSTRB to -0.12 V at ss_cold (DR14 open).
+XMRSP1 RSTRB ABORTB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRSP2 RSTRB REQ  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * RSTR pfet 2 um: RSTR's fall is not the fast edge (RSTRB's rise is, at the shifter's MN1); with
 * 4 um RSTRB's fast rise kicked RSTR to VDD + 0.122 V through this pfet's gate before it fell, with
 * 3 um to VDD + 0.113 V (stress, ss_rclow, an abort at the end of a reset)

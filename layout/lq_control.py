@@ -20,8 +20,10 @@ DR14 (no 1.8 V device sees more than VDD + 100 mV) sets the order of the tracks 
 gate's pfet and nfet stand apart (COLS, TRACK_NETS). The channel's stress bench, run with this
 block's extraction in place of its schematic, read 211 mV at ss_rclow with every gate in one
 column and the tracks packed for span alone (ABORTB 0.21 V over VDD as Q rose: 3.5 fF between
-their drops); as drawn here, 110 mV at ss_rclow (ti1, and ABORT 0.11 V below 0 V as ABORTB
-fell) and 115 mV at ss_cold (ABORTB over RSTRB) for this block's devices: over 100 still.
+their drops); as drawn here, with the cell's present sizes, 97 / 133 / 102 / 119 / 107 mV at tt /
+ss_cold / ff_hot / ss_rclow / ff_rchigh, all at this block's devices (QON, rs1 and RSTRB as an
+avalanche meets a reset's end, QENB in an abort, TWD, ABORT, QWD): over 100 still (signoff/pending,
+stress; docs/failures.md).
 """
 from channel import *  # noqa: F401,F403 (the device functions; run through channel.py)
 from lq_oneshot import draw_rows, rails, caps_row, res_col, tracks_and_checks, VSS_X
@@ -100,14 +102,14 @@ DEV = {
     "XMAON": (N, 2, 0.15, "VSS", "ABORT", "ABORTB"),
     # RSTRB = NAND(REQ, ABORTB), RSTR
     "XMRSK": (P, 2, 0.25, "VDD", "rs1", "ABORTB"), "XMRSN2": (N, 2, 0.15, "VSS", "rs1", "ABORTB"),
-    "XMRSP1": (P, 1.5, 0.15, "VDD", "RSTRB", "ABORTB"),
-    "XMRSP2": (P, 1.5, 0.15, "VDD", "RSTRB", "REQ"), "XMRSN1": (N, 2, 0.15, "rs1", "RSTRB", "REQ"),
+    "XMRSP1": (P, 3, 0.15, "VDD", "RSTRB", "ABORTB"),
+    "XMRSP2": (P, 2, 0.15, "VDD", "RSTRB", "REQ"), "XMRSN1": (N, 2, 0.15, "rs1", "RSTRB", "REQ"),
     "XMRSP": (P, 2, 0.25, "VDD", "RSTR", "RSTRB"), "XMRSN": (N, 2, 0.15, "VSS", "RSTR", "RSTRB"),
     # YB = AOI21 (RSTB and WRSTB, or TD), Y
-    "XMYP1": (P, 4, 0.25, "VDD", "ya2", "TD"), "XMYN3": (N, 2, 0.15, "VSS", "YB", "TD"),
+    "XMYP1": (P, 4, 0.25, "VDD", "ya2", "TD"), "XMYN3": (N, 3, 0.15, "VSS", "YB", "TD"),
     "XMYP2": (P, 2, 0.25, "ya2", "YB", "RSTB"), "XMYN1": (N, 1, 0.15, "ya1", "YB", "RSTB"),
     "XMYP3": (P, 1, 0.25, "ya2", "YB", "WRSTB"), "XMYN2": (N, 1, 0.15, "VSS", "ya1", "WRSTB"),
-    "XMYIP": (P, 2, 0.25, "VDD", "Y", "YB"), "XMYIN": (N, 2, 0.15, "VSS", "Y", "YB"),
+    "XMYIP": (P, 3, 0.25, "VDD", "Y", "YB"), "XMYIN": (N, 2, 0.15, "VSS", "Y", "YB"),
     # QON = NAND3(Q, RSTB, WDONE), QOUT
     "XMONP3": (P, 1, 0.25, "VDD", "QON", "WDONE"), "XMONN3": (N, 2, 0.15, "VSS", "on2", "WDONE"),
     "XMONP2": (P, 1, 0.25, "VDD", "QON", "RSTB"), "XMONN2": (N, 2, 0.15, "on2", "on1", "RSTB"),

@@ -134,13 +134,18 @@ def onset_to_quench(t, iav, anode, rail, after=None, before=None):
 
 
 def holdoff(t, anode, rail, after=None, before=None):
-    """Hold-off at the anode: from its rising 50 %-of-rail crossing to the next falling one.
+    """Hold-off at the anode: from its rising 50 %-of-rail crossing to the next falling one after
+    the anode has reached 90 % of the rail (the quenched level). The 90 % mark keeps a wiggle at
+    the 50 % level on the way up (an avalanche that holds the anode there against the reset's
+    weak device until the pull-up takes over: +-1 mV at ss_rclow, 0 C, code 2) from being read
+    as the hold-off's end.
 
     Returns (rise time, hold-off) in seconds.
     """
     half = 0.5 * rail
     up = first_crossing(t, anode, half, "rise", after, before, what="anode (50 % rising)")
-    down = first_crossing(t, anode, half, "fall", up, before, what="anode (50 % falling)")
+    top = first_crossing(t, anode, 0.9 * rail, "rise", up, before, what="anode (90 % rising)")
+    down = first_crossing(t, anode, half, "fall", top, before, what="anode (50 % falling)")
     return up, down - up
 
 

@@ -127,6 +127,24 @@ def test_holdoff_known_width():
     assert h == pytest.approx(30e-9, abs=3e-12)
 
 
+def test_holdoff_ignores_a_wiggle_at_half_rail_on_the_way_up():
+    # the anode climbs to 50 % of the rail, wiggles +-1 mV about it for 0.1 ns, then the pull-up
+    # takes it to the rail; it falls 30 ns after the first 50 % crossing
+    t = np.linspace(0, 100e-9, 100001)
+    anode = np.interp(t, [0, 10e-9, 10.05e-9, 10.1e-9, 10.6e-9, 40e-9, 40.001e-9, 100e-9],
+                      [0, 1.651, 1.649, 1.6505, 3.3, 3.3, 0.0, 0.0])
+    up, h = timing.holdoff(t, anode, 3.3)
+    assert h == pytest.approx(40e-9 + 0.0005e-9 - up, abs=5e-12)
+    assert h > 29e-9
+
+
+def test_holdoff_never_reaching_the_rail_raises():
+    t = np.linspace(0, 100e-9, 1001)
+    anode = np.where((t >= 10e-9) & (t < 40e-9), 2.0, 0.0)
+    with pytest.raises(MeasureError, match="90 %"):
+        timing.holdoff(t, anode, 3.3)
+
+
 def test_holdoff_never_falling_raises():
     t = np.linspace(0, 100e-9, 1001)
     anode = np.where(t >= 10e-9, 3.3, 0.0)

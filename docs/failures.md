@@ -453,3 +453,10 @@ schematic.
   1.9 ns, and ABORTB to ABORT from 0.23 to 0.57 ns, at ss_cold (stress bench waveforms); the
   worst hold-off is that of a photon in the reset, which counts the abort. Fix: YB's TD and RSTB
   pfets 4 and 2 um (1.3 ns), ABORT's pfet 3 um: 29.5 % there, -28.6 % at ff_hot, 0 C, code 0.
+- **A hold-off read as 0.02 ns (99.9 %) at ss_rclow, 0 C, code 2** (CI run of 8fbce95): a photon
+  0.5 ns after the reset's end lifted the anode against the weak device to exactly VDDH / 2 (1.5 V
+  at 3.0 V), where it hovered within 1 mV for 0.05 ns before the pull-up took it up; the post
+  script took the first 50 % fall after the 50 % rise, 0.3 mV below, as the hold-off's end (the
+  true hold-off there: 34.4 ns, 21.0 % with the rest of the sweep). Fix: measure/timing.py's
+  holdoff takes the first 50 % fall after the anode has reached 90 % of the rail (a test with such
+  a wiggle added).
