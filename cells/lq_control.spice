@@ -182,18 +182,20 @@ XMRQN REQ  REQB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * comparator again within the same reset.
 * the pair (RLOW, TD) next to TDB, REQ at the rail; ti1 is held at VDD by XMTIK while REQ = 0
 * (a stack node left floating between two off nfets is driven below 0 V by the edges, DR14)
-XMTIN2 TDB  RLOW  ti1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RLOW's and REQ's nfets 2 um (drawn: RLOW to Y is on the path of a photon in the reset's fall)
+XMTIN2 TDB  RLOW  ti1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTIN3 TDB  TD    ti1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTIN1 ti1  REQ   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTIN1 ti1  REQ   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTIK  ti1  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCTI  ti1  VSS   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XMTIP1 TDB  REQ   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIP2 ti2  RLOW  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTIP3 TDB  TD    ti2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* TD's pfet 2 um (and YB's TD nfet 2 um below): TD, and Y behind it, up sooner after RLOW. With
+* TD's pfet 3 um (2 um, and YB's TD nfet 2 um, with the schematic; 3 um drawn, for the wiring's
+* load): TD, and Y behind it, up sooner after RLOW. With
 * 1 um each, a photon at a reset's start raised Q 0.2 ns before Y: QENB, held high through Y's
 * pfet alone, was kicked to VDD + 0.12 V by Q's rise (stress, ss_rclow, drawn leaves)
-XMTTP TD   TDB   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTTP TD   TDB   VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMTTN TD   TDB   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * TD: 18 fF; a slow signal (it only has to be up before Q can rise after RLOW) whose light node the
 * edges of the gates it drives pushed 0.12 V past the rails (DR14)

@@ -114,10 +114,11 @@ XMD3N2 D3   S0B  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 p
 * 70 C, a photon in the reset's tail: its RC starts only when the reset is cleared) was then +35.3 /
 * +31.6 / +29.5 / +28.4 % and the shortest (ff_hot, 0 C) -24.3 / -25.0 / -25.5 / -25.8 % at codes
 * 0-3. Each RC part is cut by the fraction that centres the two (7.8 / 4.2 / 2.4 / 1.5 %, from the
-* RC part's 0.197 ns per um2 of cap at tt): 5.19 / 8.66 / 11.12 / 13.19 um square.
+* RC part's 0.197 ns per um2 of cap at tt): 5.19 / 8.66 / 11.12 / 13.19 um square. With lq_control
+* drawn, code 0's two ends were +29.9 % (ss_cold, 70 C) and -28.1 % (ff_hot, 0 C): its cap 5.11 um.
 XMB0   CB0  D0   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX0   RCN  GX0  CB0  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XC0   RCN  CB0  sky130_fd_pr__cap_mim_m3_1 w=5.19 l=5.19
+XC0   RCN  CB0  sky130_fd_pr__cap_mim_m3_1 w=5.11 l=5.11
 XMB1   CB1  D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX1   RCN  GX1  CB1  VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
 XC1   RCN  CB1  sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66

@@ -83,11 +83,11 @@ DEV = {
     "XMRRP3": (P, 1, 0.25, "VDD", "REQB", "PDB"), "XMRRN3": (N, 2, 0.15, "rr1", "REQB", "PDB"),
     "XMRQP": (P, 2, 0.25, "VDD", "REQ", "REQB"), "XMRQN": (N, 2, 0.15, "VSS", "REQ", "REQB"),
     # TD latch
-    "XMTIP1": (P, 1, 0.25, "VDD", "TDB", "REQ"), "XMTIN1": (N, 1, 0.15, "VSS", "ti1", "REQ"),
+    "XMTIP1": (P, 1, 0.25, "VDD", "TDB", "REQ"), "XMTIN1": (N, 2, 0.15, "VSS", "ti1", "REQ"),
     "XMTIK": (P, 0.42, 0.25, "VDD", "ti1", "REQ"),
-    "XMTIP2": (P, 1, 0.25, "VDD", "ti2", "RLOW"), "XMTIN2": (N, 1, 0.15, "ti1", "TDB", "RLOW"),
+    "XMTIP2": (P, 1, 0.25, "VDD", "ti2", "RLOW"), "XMTIN2": (N, 2, 0.15, "ti1", "TDB", "RLOW"),
     "XMTIP3": (P, 1, 0.25, "ti2", "TDB", "TD"), "XMTIN3": (N, 1, 0.15, "ti1", "TDB", "TD"),
-    "XMTTP": (P, 2, 0.25, "VDD", "TD", "TDB"), "XMTTN": (N, 1, 0.15, "VSS", "TD", "TDB"),
+    "XMTTP": (P, 3, 0.25, "VDD", "TD", "TDB"), "XMTTN": (N, 1, 0.15, "VSS", "TD", "TDB"),
     # PREB = NAND3(PUOFF, TDB, REQ), PRE
     "XMPRP3": (P, 1, 0.25, "VDD", "PREB", "REQ"), "XMPRN3": (N, 1, 0.15, "VSS", "pr2", "REQ"),
     "XMPRP2": (P, 1, 0.25, "VDD", "PREB", "TDB"), "XMPRN2": (N, 1, 0.15, "pr2", "pr1", "TDB"),

@@ -460,3 +460,11 @@ schematic.
   true hold-off there: 34.4 ns, 21.0 % with the rest of the sweep). Fix: measure/timing.py's
   holdoff takes the first 50 % fall after the anode has reached 90 % of the rail (a test with such
   a wiggle added).
+- **quench_delay 4.43 ns at ss_cold with lq_control drawn** (CI run of 8fbce95; 3.61 ns with its
+  schematic): a photon in the reset's fall waits for TD (RLOW seen), Y and the abort's RSTRB, and
+  the drawn wiring loads those nets (TD 24.6 fF, YB 16.2 fF, Y 12.2 fF, ABORTB 18.0 fF, RSTRB
+  14.6 fF). Sizing rounds (quench bench, ss_cold, 3.0 V): YB's TD nfet and Y's pfet 3 um, RSTRB's
+  pfets 3 / 2 um: 4.24 ns; TD's pfet 3 um and its latch's RLOW and REQ nfets 2 um: 4.10 ns (4.04
+  ns at ss_rclow). Not met: the tracks of those nets are to be re-planned.
+- **Code 0's hold-off +29.9 % at ss_cold, 70 C after those sizes** (holdoff bench; -28.1 % at
+  ff_hot, 0 C): code 0's cap 5.19 -> 5.11 um: +28.8 / -28.8 %.
