@@ -20,10 +20,10 @@ DR14 (no 1.8 V device sees more than VDD + 100 mV) sets the order of the tracks 
 gate's pfet and nfet stand apart (COLS, TRACK_NETS). The channel's stress bench, run with this
 block's extraction in place of its schematic, read 211 mV at ss_rclow with every gate in one
 column and the tracks packed for span alone (ABORTB 0.21 V over VDD as Q rose: 3.5 fF between
-their drops); as drawn here, with the cell's present sizes, 97 / 133 / 102 / 119 / 107 mV at tt /
-ss_cold / ff_hot / ss_rclow / ff_rchigh, all at this block's devices (QON, rs1 and RSTRB as an
-avalanche meets a reset's end, QENB in an abort, TWD, ABORT, QWD): over 100 still (signoff/pending,
-stress; docs/failures.md).
+their drops); as drawn here, with the cell's present sizes, 117.5 / 104.6 / 102.7 / 107.9 / 107.4 mV
+at tt / ss_cold / ff_hot / ss_rclow / ff_rchigh (CI run of commit 9db926f), the worst at this
+block's devices (REQ against pr2 and TDB, TWD, QWD, PREB) but at ss_cold (lq_oneshot's TMX): over
+100 still (signoff/pending, stress; docs/failures.md).
 """
 from channel import *  # noqa: F401,F403 (the device functions; run through channel.py)
 from lq_oneshot import draw_rows, rails, caps_row, res_col, tracks_and_checks, VSS_X
