@@ -26,7 +26,7 @@ block's devices (REQ against pr2 and TDB, TWD, QWD, PREB) but at ss_cold (lq_one
 100 still (signoff/pending, stress; docs/failures.md).
 """
 from channel import *  # noqa: F401,F403 (the device functions; run through channel.py)
-from lq_oneshot import draw_rows, rails, caps_row, res_col, tracks_and_checks, VSS_X
+from lq_oneshot import rows_caps_rails, res_col, tracks_and_checks
 from lq_bias import res_serp
 
 P, N = "pfet_01v8", "nfet_01v8"
@@ -259,17 +259,8 @@ def serp(c, x, leg, n, lo, hi, ty, pins):
 
 def draw_lq_control(ly):
     c = Cell(ly, "lq_control")
-    placed, drops, xend, ty, ypb, colx = draw_rows(c, DEV, COLS, TRACK)
-    ybot = min(d["box"][1] + IMP for d in placed.values() if not d["p"])
-    ytop = max(d["box"][3] - IMP for d in placed.values() if d["p"])
-    pins = []
     caps = [(n, w, net, COL[d], up) for (n, w, net, d, up) in CAPS]
-    caps_row(c, caps, colx, ytop + 3000, ty, pins, True)
-    xc = caps_row(c, caps, colx, ybot - 2700, ty, pins, False)
-    vss, vdd, ybot, ytop = rails(c, placed, 0, xend, ypb, xc - 1700)
-    # VSS: a met2 line left of the rows from the upper caps' bar down to the rail
-    via1_at(c, VSS_X, ybot - 800)
-    c.rect(M2, VSS_X - 130, ybot - 800, VSS_X + 130, ytop + 2300)
+    placed, drops, xend, ty, colx, pins, vss, vdd, ybot = rows_caps_rails(c, DEV, COLS, TRACK, caps)
     res_col(c, [("XRQW", 0.35, 19, "QWA", "QWN")], xend + 1500, ty, pins)
     for (name, x, leg, n, lo, hi) in SERP:
         serp(c, x, leg, n, lo, hi, ty, pins)

@@ -107,7 +107,7 @@ GAP = 450               # diffusion to diffusion between columns
 VSS_X = -1500           # the VSS line left of the rows
 
 
-def draw_rows(c, dev, cols, tracks, x0=0):
+def draw_rows(c, dev, cols, tracks, x0=0, gate_off=None, gate_left=None):
     """Place the columns from x0 and wire them to the tracks; returns (drops, x_end, y of
     tracks, YPB, ybot, ytop). drops: (net, x, y0, y1, kind) with kind 'm2' (a met2 drop)."""
     ty = {n: YT0 + PITCH * k for n, k in tracks.items()}
@@ -147,12 +147,12 @@ def draw_rows(c, dev, cols, tracks, x0=0):
             g = d["g"]
             gy = (g[1] + g[3]) // 2
             if sn == rail:
-                gx = x + SD // 2 - GATE_LEFT.get(name, 0)
+                gx = x + SD // 2 - (gate_left or {}).get(name, 0)
                 c.rect(M1, min(x + 15, gx - 160), g[1], g[2], g[3])
                 drop(gn, gx, gy, pad=True)
                 xe = xr
             else:
-                off = GATE_OFF.get(name, 300)
+                off = (gate_off or {}).get(name, 300)
                 c.rect(M1, g[0], g[1], xr + off + 160, g[3])
                 drop(gn, xr + off, gy, pad=True)
                 xe = xr + off
@@ -292,18 +292,27 @@ def tracks_and_checks(c, drops, pins, ty):
     return span
 
 
-def draw_lq_oneshot(ly):
-    c = Cell(ly, "lq_oneshot")
-    placed, drops, xend, ty, ypb, colx = draw_rows(c, DEV, COLS, TRACK)
+def rows_caps_rails(c, dev, cols, tracks, caps, **kw):
+    """The double row (draw_rows, with its keywords), its MIM caps above and below, the rails,
+    and the VSS line left of the rows from the upper caps' bar down to the rail. Returns
+    (placed, drops, xend, ty, colx, pins, vss, vdd, ybot)."""
+    placed, drops, xend, ty, ypb, colx = draw_rows(c, dev, cols, tracks, **kw)
     ybot = min(d["box"][1] + IMP for d in placed.values() if not d["p"])
     ytop = max(d["box"][3] - IMP for d in placed.values() if d["p"])
     pins = []
-    caps_row(c, CAPS, colx, ytop + 3000, ty, pins, True)
-    xc = caps_row(c, CAPS, colx, ybot - 2700, ty, pins, False)
+    caps_row(c, caps, colx, ytop + 3000, ty, pins, True)
+    xc = caps_row(c, caps, colx, ybot - 2700, ty, pins, False)
     vss, vdd, ybot, ytop = rails(c, placed, 0, xend, ypb, xc - 1700)
-    # VSS: a met2 line left of the rows from the upper caps' bar down to the rail, on its track
     via1_at(c, VSS_X, ybot - 800)
     c.rect(M2, VSS_X - 130, ybot - 800, VSS_X + 130, ytop + 2300)
+    return placed, drops, xend, ty, colx, pins, vss, vdd, ybot
+
+
+def draw_lq_oneshot(ly):
+    c = Cell(ly, "lq_oneshot")
+    placed, drops, xend, ty, colx, pins, vss, vdd, ybot = rows_caps_rails(
+        c, DEV, COLS, TRACK, CAPS, gate_off=GATE_OFF, gate_left=GATE_LEFT)
+    # the VSS line on its track
     drops.append(("VSS", VSS_X, ybot - 800, ty["VSS"]))
     res_col(c, RES, xend + 1500, ty, pins)
     res_col(c, RES_L, -5000, ty, pins)
