@@ -338,7 +338,7 @@ def dev_cells(ly):
 
 # The drawn leaf blocks, one file each beside this one (layout/<cell>.py, as cells/ has one
 # block a file); each defines draw_<cell>(ly) with the device functions above.
-BLOCKS = ["lq_bias", "lq_comparator", "lq_level_shifter", "lq_driver", "lq_reset", "lq_holdoff", "lq_oneshot", "lq_control"]
+BLOCKS = ["lq_bias", "lq_comparator", "lq_level_shifter", "lq_driver", "lq_reset", "lq_holdoff", "lq_oneshot", "lq_control", "lq_channel"]
 
 
 def write(c, out):

@@ -1,0 +1,646 @@
+"""lq_channel drawn: one Lecquen channel, the leaf blocks placed and wired (cells/lq_channel.spice).
+
+Drawn by `make layout` (layout/channel.py), which writes build/gds/lq_channel.gds with the leaves'
+cells in its tree. Each leaf is drawn by its own draw function into the same layout (each is one
+flat cell of its own name) and placed by explicit coordinates; every top-level wire is a straight
+line or a jog at coordinates chosen here. Route ends are read from the leaves' port labels (or
+are points on the labelled track), so a leaf that moves a port moves its route end with it.
+
+Floor plan (x to the right, y up; leaf origins in um):
+  - bottom row, the 3.3 V part: lq_driver at (0, 0), its pull-up and ANODE plate at its right
+    end; lq_reset at (89.35, 14.7), mirrored top to bottom, beside the pull-up, so that the two
+    anode plates stand side by side and the reset's gates face down to the driver's RSTS and
+    RSTG tracks, which reach them in met4 under the anode plates (y 1.0 and -0.5, 1.1 um apart).
+    The level shifters over the driver's middle, XLSR at (38.9, 21) and XLSQ at (53.1, 21), each
+    output (OUTB) dropping in met4 to its driver input (RST_H at x 42.4, QENB_H at x 51.9): the
+    3.3 V gate nets never leave the 3.3 V part.
+  - the guard ring around the 3.3 V part: a p+ substrate-tap ring to VSS (joined to the
+    driver's VSS rail at both ends) and, 1 um outside it, an n-well ring 1.5 um wide with its n+
+    tap to VDDH. lq_comparator at (111.35, 14) stands outside both, right of the reset, so that
+    the driver's and the reset's currents return inside the rings.
+  - ANODE in met4: one plate over the driver's and the reset's anode plates (via3 on a 0.4 um
+    grid), 6.6 um high and 32 um long, then a bar 4.5 um wide and 25 um long to the comparator,
+    entering it from below, 2 um wide, at x 12.8 - 14.8 of the comparator (its MIM caps fill its
+    left side: the anode crosses no cap, and passes 2.9 um from VREF's via); a 6 um stub from the
+    bar down to the bottom edge, the pad side, where ANODE is labelled.
+  - lower channel (y 40 - 49): met3 tracks, one a net, between the bottom row and lq_control at
+    (-10, 76); every vertical is met4 (the driver has no met4; the control's pass between its
+    caps). The control's QEN, QENB and Q stand over XLSQ and towards the comparator; its
+    level-down inputs (RLOW, PUOFF) and RSTR reach the driver's left end. VREF and VBN take the
+    two lowest tracks, where their only neighbour over their span is each other.
+  - lq_oneshot at (-85, 54), left of the control, and lq_holdoff, the large RC array, at
+    (-67.8, 123.6) on top, farthest from the anode. The upper channel (y 110 - 119) carries their
+    nets (TRIP, PDW, RSTB, Q, WAKE, PD, RST, ABORT) and SEL0/SEL1 to the right edge; Q has an
+    empty track on each side.
+  - no top-level line crosses a leaf's MIM cap; via2/via3 pads stay 1.2 um from the caps' bottom
+    plates.
+  - power: a VSS trunk (met5, 2.8 um) and a VDD trunk (met4, 2.2 um) side by side between
+    lq_oneshot and lq_control, down to the bottom edge, where VSS and VDD are labelled; met5
+    straps over each leaf's rails with via stacks onto them (the oneshot's and the holdoff's VDD
+    cross under the VSS trunk in met4). The driver's VSS and VDDH rails (its 10 mA peak): met5
+    straps 2.6 and 2 um wide on stacks every 6 - 16 um (2 x 2 via2 and via3, one via4) onto the
+    driver's met2 rails; the reset's VSS bar by a met5 column 2 um wide; VDDH down to the bottom
+    edge in met4 2 um wide.
+  - the signal ports (PD, SEL0, SEL1, QOUT, VBN, VREF) end on met3 at the right edge, the side
+    of lq_bias and the logic; ANODE, VDD, VSS and VDDH at the bottom edge.
+"""
+from channel import *  # noqa: F401,F403 (the device functions; run through channel.py)
+from lq_comparator import draw_lq_comparator
+from lq_control import draw_lq_control
+from lq_driver import draw_lq_driver
+from lq_holdoff import draw_lq_holdoff
+from lq_level_shifter import draw_lq_level_shifter
+from lq_oneshot import draw_lq_oneshot
+from lq_reset import draw_lq_reset
+
+VIA4, M5 = (71, 44), (72, 20)
+W = 400                 # signal line width (met3 tracks, met4 verticals)
+PITCH = 800             # channel track pitch
+
+
+def u(v):
+    """um to nm on the 5 nm grid."""
+    return g5(v * 1000)
+
+
+class Block:
+    """A placed leaf: its port labels (read from the drawn cell) in the top cell's nm."""
+
+    def __init__(self, top, cell, x, y, mirror=False):
+        self.cell = cell
+        self.t = db.Trans(0, mirror, u(x), u(y))
+        top.place(cell, u(x), u(y), 0, mirror)
+        self.ports = {}
+        for lay in (M1, M2, M3):
+            for s in cell.c.shapes(cell.ly.layer(*LABEL[lay])).each():
+                if s.is_text():
+                    self.ports[s.text.string] = (lay, s.text.x, s.text.y)
+
+    def at(self, name):
+        """The port label's position."""
+        lay, x, y = self.ports[name]
+        p = self.t * db.Point(x, y)
+        return p.x, p.y
+
+    def loc(self, x, y):
+        """A point given in the leaf's own um."""
+        p = self.t * db.Point(u(x), u(y))
+        return p.x, p.y
+
+    def plate(self, name):
+        """The merged metal polygon under the port's label, as a Region in the top cell."""
+        lay, x, y = self.ports[name]
+        reg = db.Region(self.cell.c.shapes(self.cell.ly.layer(*lay))).merged()
+        for p in reg.each():
+            if p.inside(db.Point(x, y)):
+                return db.Region(p.transformed(self.t))
+        sys.exit("lq_channel.py: port %s is not on its metal" % name)
+
+    def track(self, name):
+        """The horizontal slab of the port's metal through its label (x0, y0, x1, y1): a rail,
+        a track, or the part of a plate at the label's height."""
+        lay, x, y = self.ports[name]
+        reg = db.Region(self.cell.c.shapes(self.cell.ly.layer(*lay))).merged()
+        pt = db.Point(x, y)
+        for p in reg.each():
+            if p.inside(pt):
+                for q in p.decompose_trapezoids(2):
+                    b = q.bbox()
+                    if b.contains(pt):
+                        b = b.transformed(self.t)
+                        return b.left, b.bottom, b.right, b.top
+        sys.exit("lq_channel.py: port %s is not on its metal" % name)
+
+
+# ---- wires and vias (nm) --------------------------------------------------------------------
+def hl(c, lay, x0, x1, y, w=W):
+    """A horizontal line from x0 to x1 at y, its ends past x0 and x1 by w/2."""
+    return c.rect(lay, min(x0, x1) - w // 2, y - w // 2, max(x0, x1) + w // 2, y + w // 2)
+
+
+def vl(c, lay, x, y0, y1, w=W):
+    return c.rect(lay, x - w // 2, min(y0, y1) - w // 2, x + w // 2, max(y0, y1) + w // 2)
+
+
+def path(c, lay, pts, w=W):
+    """Lines through the points, each segment horizontal or vertical."""
+    for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
+        if y0 == y1:
+            hl(c, lay, x0, x1, y0, w)
+        elif x0 == x1:
+            vl(c, lay, x0, y0, y1, w)
+        else:
+            sys.exit("lq_channel.py: a diagonal segment")
+
+
+def v3(c, x, y):
+    """via3 onto a leaf's met3 track with met3 and met4 pads 0.38 um square (lq_driver's tracks
+    are 0.3 um high between its via2s: the pad gives the via3 its 0.09 um of met3)."""
+    c.rect(VIA3, x - 100, y - 100, x + 100, y + 100)
+    c.rect(M3, x - 190, y - 190, x + 190, y + 190)
+    c.rect(M4, x - 190, y - 190, x + 190, y + 190)
+
+
+def v3t(c, blk, name, x):
+    """via3 at x on a port's met3 track of lq_driver, with a met3 strip 0.38 um high along the
+    whole track (its via2 pads are 0.37 um high and the track 0.3 um between them: the strip
+    fills the notches) and a met4 pad. Returns the via's point."""
+    b = blk.plate(name).bbox()
+    y = blk.at(name)[1]
+    c.rect(M3, b.left, y - 190, b.right, y + 190)
+    c.rect(VIA3, x - 100, y - 100, x + 100, y + 100)
+    c.rect(M4, x - 190, y - 190, x + 190, y + 190)
+    return x, y
+
+
+def v34(c, x, y):
+    """via3 with met3 and met4 pads (a track end in a channel)."""
+    c.rect(M3, x - 200, y - 200, x + 200, y + 200)
+    v3(c, x, y)
+
+
+def v4(c, x, y):
+    """via4 (0.8 um) with a 1.2 um met4 pad and a 1.6 um met5 pad."""
+    c.rect(VIA4, x - 400, y - 400, x + 400, y + 400)
+    c.rect(M4, x - 600, y - 600, x + 600, y + 600)
+    c.rect(M5, x - 800, y - 800, x + 800, y + 800)
+
+
+def stack14(c, x, y):
+    """met1 up to met4 at x, y: via1, via2 and via3 with pads (met3 pad of legal area)."""
+    via1_at(c, x, y)
+    via2_at(c, x, y)
+    c.rect(M3, x - 250, y - 250, x + 250, y + 250)
+    v3(c, x, y)
+
+
+def pstack(c, x, y, base, top=5, nx=2, ny=2):
+    """A power stack at x, y from a met1 pad (base 1: the caller's via1s), a leaf's met2 rail
+    (base 2) or a met3 line (base 3) up to met4 (top 4) or met5: nx x ny via2 and via3 arrays,
+    a met4 pad 1.2 um or wider for the via4, a met3 pad no wider than the cuts need (0.5 um for
+    one cut: it stays 1.2 um from the MIM bottom plates beside the leaves' rails)."""
+    hx = max(600, (nx * 400) // 2 + 200)
+    hy = max(600, (ny * 400) // 2 + 200)
+    mx, my = max(250, (nx * 400) // 2 + 100), max(250, (ny * 400) // 2 + 100)
+    for k in range(nx):
+        for j in range(ny):
+            xv, yv = g5(x + (k - (nx - 1) / 2.0) * 400), g5(y + (j - (ny - 1) / 2.0) * 400)
+            if base <= 2:
+                c.rect(VIA2, xv - 100, yv - 100, xv + 100, yv + 100)
+            c.rect(VIA3, xv - 100, yv - 100, xv + 100, yv + 100)
+    if base == 1:
+        c.rect(M2, x - (nx * 400) // 2 - 40, y - (ny * 400) // 2 - 85,
+               x + (nx * 400) // 2 + 40, y + (ny * 400) // 2 + 85)
+    c.rect(M3, x - mx, y - my, x + mx, y + my)
+    c.rect(M4, x - hx, y - hy, x + hx, y + hy)
+    if top == 5:
+        v4(c, x, y)
+
+
+def fill_via3(c, reg, pitch=400):
+    """via3s on a 0.4 um grid wherever a via with 0.1 um of metal round it fits in reg (a
+    leaf's met3 plate, as a Region in the top cell's nm)."""
+    b = reg.bbox()
+    for x in range(b.left + 200, b.right - 199, pitch):
+        for y in range(b.bottom + 200, b.top - 199, pitch):
+            if (db.Region(db.Box(x - 200, y - 200, x + 200, y + 200)) - reg).is_empty():
+                c.rect(VIA3, x - 100, y - 100, x + 100, y + 100)
+
+
+# ---- guard rings ------------------------------------------------------------------------------
+def ptap_ring(c, x0, y0, x1, y1, tw=410):
+    """A continuous p+ substrate-tap ring, outer edge (x0, y0)-(x1, y1): rows along the bottom and
+    the top, columns between them, licons, li and met1 joined all round."""
+    bot = tap(c, x0, y0, x1, y0 + tw)
+    tap(c, x0, y1 - tw, x1, y1)
+    for xa in (x0, x1 - tw):
+        c.rect(TAP, xa, y0 + tw, xa + tw, y1 - tw)
+        c.rect(PSDM, xa - IMP, y0 + tw - IMP, xa + tw + IMP, y1 - tw + IMP)
+        licon_column(c, xa + tw // 2, y0 + tw, y1 - tw, margin=120)
+        cx = xa + tw // 2
+        c.rect(LI, cx - 85, y0 + tw // 2 - 85, cx + 85, y1 - tw // 2 + 85)
+        c.rect(M1, cx - 115, y0 + tw // 2 - 115, cx + 115, y1 - tw // 2 + 115)
+    return bot
+
+
+def nwell_ring(c, x0, y0, x1, y1, ww=1500, tw=410):
+    """An n-well ring ww wide, outer edge (x0, y0)-(x1, y1), with an n+ tap ring along its middle
+    (licons, li and met1 joined all round). Returns the left column's met1 centre x."""
+    for (a, b, cc, d) in ((x0, y0, x1, y0 + ww), (x0, y1 - ww, x1, y1),
+                          (x0, y0, x0 + ww, y1), (x1 - ww, y0, x1, y1)):
+        c.rect(NWELL, a, b, cc, d)
+    e = (ww - tw) // 2
+    tx0, ty0, tx1, ty1 = x0 + e, y0 + e, x1 - e, y1 - e
+    tap(c, tx0, ty0, tx1, ty0 + tw, ntype=True)
+    tap(c, tx0, ty1 - tw, tx1, ty1, ntype=True)
+    for xa in (tx0, tx1 - tw):
+        c.rect(TAP, xa, ty0 + tw, xa + tw, ty1 - tw)
+        c.rect(NSDM, xa - IMP, ty0 + tw - IMP, xa + tw + IMP, ty1 - tw + IMP)
+        licon_column(c, xa + tw // 2, ty0 + tw, ty1 - tw, margin=120)
+        cx = xa + tw // 2
+        c.rect(LI, cx - 85, ty0 + tw // 2 - 85, cx + 85, ty1 - tw // 2 + 85)
+        c.rect(M1, cx - 115, ty0 + tw // 2 - 115, cx + 115, ty1 - tw // 2 + 115)
+    return tx0 + tw // 2
+
+
+def draw_lq_channel(ly):
+    cmp_ = draw_lq_comparator(ly)
+    ctl = draw_lq_control(ly)
+    drv = draw_lq_driver(ly)
+    hld = draw_lq_holdoff(ly)
+    ls = draw_lq_level_shifter(ly)
+    osh = draw_lq_oneshot(ly)
+    res = draw_lq_reset(ly)
+    c = Cell(ly, "lq_channel")
+
+    # ---- placement ---------------------------------------------------------------------------
+    D = Block(c, drv, 0, 0)
+    R = Block(c, res, 89.35, 14.7, mirror=True)
+    LR = Block(c, ls, 38.9, 21.0)             # XLSR: IN = RSTRB, INB = RSTR, OUTB = RST_H
+    LQ = Block(c, ls, 53.1, 21.0)             # XLSQ: IN = QEN, INB = QENB, OUTB = QENB_H
+    K = Block(c, cmp_, 111.35, 14.0)
+    C = Block(c, ctl, -10.0, 76.0)
+    O = Block(c, osh, -85.0, 54.0)
+    H = Block(c, hld, -67.8, 123.6)
+
+    XR = u(146.0)                             # right edge: signal ports
+    YB = u(-14.5)                             # bottom edge: ANODE and the supplies
+
+    # ---- guard rings around the 3.3 V part -----------------------------------------------------
+    ptap_ring(c, u(-4.0), u(-12.0), u(106.5), u(35.5))
+    nxl = nwell_ring(c, u(-6.5), YB, u(109.0), u(38.0))
+    # the p ring on the driver's VSS rail, at both ends
+    vss = D.track("VSS")
+    c.rect(M1, u(-3.91), vss[1], vss[0] + 100, vss[3])
+    c.rect(M1, vss[2] - 100, vss[1], u(106.41), vss[3])
+
+    # ---- ANODE: driver and reset plates, the bar to the comparator, the pad stub ---------------
+    da = D.track("ANODE")                     # the driver's met3 plate over the pull-up drains
+    ra = R.track("ANODE")                     # the reset's plate (the main part of its L)
+    ka = K.track("ANODE")                     # the comparator's plate over the clamp's drain
+    dreg, rreg = D.plate("ANODE"), R.plate("ANODE")
+    fill_via3(c, dreg)
+    fill_via3(c, rreg)
+    xe0, xe1 = K.loc(12.79, 0)[0], K.loc(14.8, 0)[0]   # comparator entry, clear of its caps
+    ybar0, ybar1 = da[1], da[1] + u(4.5)
+    an = dreg + rreg
+    an.insert(db.Box(da[2] - 500, da[1], ra[0] + 500, da[3]))   # driver plate to reset plate
+    an.insert(db.Box(ra[2] - 500, ybar0, xe1, ybar1))            # bar to the comparator
+    an.insert(db.Box(xe0, ybar0, xe1, ka[1]))                    # entry from below
+    an.insert(db.Box(xe0, ka[1], xe0 + 610, ka[3]))              # over the comparator's plate
+    c.c.shapes(ly.layer(*M4)).insert(an.merged())
+    xv = xe0 + 165
+    for yv in range(ka[1] + 300, ka[3] - 299, 400):
+        c.rect(VIA3, xv - 100, yv - 100, xv + 100, yv + 100)
+    c.rect(M4, u(112.0), YB, u(118.0), ybar1)          # to the bottom edge (the pad)
+    c.label(M4, u(115.0), YB + 500, "ANODE")
+
+    # ---- the reset's gates: RSTS and RSTG from the driver, under the anode plates ---------------
+    rg = D.plate("RSTG").bbox()
+    rs = D.plate("RSTS").bbox()
+    ys_rs, ys_rg = D.at("RSTS")[1], u(-0.5)      # RSTG 1.1 um under RSTS
+    x_rg = rg.left + 420                      # RSTG down at its track's west end, then east
+    v3t(c, D, "RSTG", x_rg)
+    x_rs = rs.right - 370                     # RSTS east from its track's east end
+    v3t(c, D, "RSTS", x_rs)
+    # reset side: RSTS on XMRS's gate bar, its via2/via3 below the bar, clear of the anode
+    # plate; RSTG on XMRW's bar through a met1 extension to the bar's far side (the reset is
+    # mirrored: local y 8.3 is its bottom side)
+    rsx, rsy = R.at("RSTS")
+    via1_at(c, rsx, rsy)
+    rsy2 = rsy - u(0.475)
+    c.rect(M2, rsx - 140, rsy2 - 185, rsx + 140, rsy + 160)
+    via2_at(c, rsx, rsy2)
+    c.rect(M3, rsx - 250, rsy2 - 250, rsx + 250, rsy2 + 250)
+    v3(c, rsx, rsy2)
+    gx, rgy = R.at("RSTG")
+    gy = R.loc(0, 8.3)[1]
+    c.rect(M1, gx - 115, gy, gx + 115, rgy)
+    stack14(c, gx, gy)
+    path(c, M4, [(x_rs, ys_rs), (rsx, ys_rs), (rsx, rsy2)], 330)
+    path(c, M4, [(x_rg, D.at("RSTG")[1]), (x_rg, ys_rg), (gx, ys_rg), (gx, gy)])
+
+    # ---- the level shifters' outputs down to the driver --------------------------------------
+    for blk, port in ((LR, "RST_H"), (LQ, "QENB_H")):
+        ox, oy = blk.loc(3.5, 3.0)
+        via3_at(c, ox, oy)                               # on the OUTB met3 link (XCD's plate)
+        px, py = v3t(c, D, port, D.at(port)[0])
+        yj = u(18.8)
+        path(c, M4, [(ox, oy), (ox, yj), (px, yj), (px, py)])
+
+    # ---- shifter inputs: stacks on the gate bars ----------------------------------------------
+    sin = {}
+    for blk, a, b in ((LR, "RSTRB", "RSTR"), (LQ, "QEN", "QENB")):
+        ix, iy = blk.loc(3.2, 5.325)                     # IN: right of the OUTB met2 line
+        stack14(c, ix, iy)
+        jx, jy = blk.loc(4.5, 4.325)                     # INB: left of the OUT met2 line
+        c.rect(M1, jx - 130, jy - 115, blk.loc(4.6, 0)[0], jy + 115)
+        stack14(c, jx, jy)
+        sin[a] = (ix, iy)
+        sin[b + "_ls"] = (jx, jy)
+
+    # ---- comparator ports --------------------------------------------------------------------
+    kq = K.at("Q")
+    v3(c, *kq)
+    # PRE: via1 on XMPR's bar left of the met2 line over it, met2 west, via2/via3
+    p1 = K.loc(22.785, 3.025)
+    via1_at(c, *p1)
+    p2 = K.loc(21.9, 3.025)
+    c.rect(M2, p2[0] - 140, p1[1] - 160, p1[0] + 130, p1[1] + 160)
+    via2_at(c, *p2)
+    c.rect(M3, p2[0] - 250, p2[1] - 250, p2[0] + 250, p2[1] + 250)
+    v3(c, *p2)
+    kpre = p2
+    # VREF: via1 on the pair's VREF bar west of the met2 over it, met2 west, via2/via3
+    r1 = K.loc(18.615, 6.325)
+    via1_at(c, *r1)
+    r2 = K.loc(17.9, 6.325)
+    c.rect(M2, r2[0] - 140, r1[1] - 160, r1[0] + 130, r1[1] + 160)
+    via2_at(c, *r2)
+    c.rect(M3, r2[0] - 250, r2[1] - 250, r2[0] + 250, r2[1] + 250)
+    v3(c, *r2)
+    kref = r2
+    # PD: a stack on XPC's gate bar, beside XCCL's met4 strip
+    d1 = K.loc(2.05, 17.375)                  # on XPC's gate bar (PD), 1.4 um over XCCL's plate
+    stack14(c, *d1)
+    kpd = d1
+    # VBN: XMNB's long gate bar at its west end, met2 further west; out west in met4
+    b0 = K.loc(4.2, 2.525)
+    via1_at(c, *b0)
+    b1 = K.loc(3.3, 2.525)                    # via2/via3 1.2 um or more from XCPB's plates
+    c.rect(M2, b1[0] - 140, b0[1] - 185, b0[0] + 130, b0[1] + 185)
+    via2_at(c, *b1)
+    c.rect(M3, b1[0] - 250, b1[1] - 250, b1[0] + 250, b1[1] + 250)
+    v3(c, *b1)
+    xvbn = u(109.9)
+    path(c, M4, [b1, (xvbn, b1[1])])
+    kvbn = (xvbn, b1[1])
+
+    # ---- driver's 1.8 V ports -------------------------------------------------------------------
+    for n in ("RLOW", "RSTR", "PUOFF", "QENB"):
+        v3t(c, D, n, D.at(n)[0])
+
+    # ---- lq_control's ports: vias on their tracks, between its caps ---------------------------
+    cdown = {}                                # ports that go down to the lower channel
+    for n, lx in (("PD", 31.0), ("RLOW", None), ("PUOFF", 65.0), ("RSTRB", 80.0),
+                  ("RSTR", 82.2), ("QOUT", None), ("QENB", 106.0), ("QEN", 108.4),
+                  ("Q", 111.5)):
+        y = C.at(n)[1]
+        x = C.at(n)[0] if lx is None else C.loc(lx, 0)[0]
+        v3(c, x, y)
+        cdown[n] = (x, y)
+    # PRE: its track is boxed in by a cap's drops; up over the drop's end, east, then down
+    pa = (C.loc(66.25, 0)[0], C.at("PRE")[1])
+    v3(c, *pa)
+    pb = C.loc(70.0, 1.8)
+    path(c, M4, [pa, (pa[0], pb[1]), pb], 360)
+    cdown["PRE"] = pb
+    cup = {}                                  # ports that go up to the upper channel
+    for n, lx in (("PD", 28.0), ("RST", 44.5), ("ABORT", 49.0), ("Q", 75.0)):
+        y = C.at(n)[1]
+        x = C.loc(lx, 0)[0]
+        v3(c, x, y)
+        cup[n] = (x, y)
+    wa = (C.loc(41.3, 0)[0], C.at("WAKE")[1])
+    v3(c, *wa)
+    wb = C.loc(42.8, 2.6)
+    path(c, M4, [wa, (wa[0], wb[1]), wb])
+    cup["WAKE"] = wb
+
+    # ---- lq_oneshot's ports (all go up, between its top caps) -----------------------------------
+    oup = {}
+    ox, oy = O.loc(3.0, 0)[0], O.at("RSTB")[1]
+    v3(c, ox, oy)
+    oup["RSTB"] = (ox, oy)
+    ab = O.at("ABORT")
+    v3(c, *ab)
+    ab2 = O.loc(4.3, 0)[0], ab[1]
+    path(c, M4, [ab, ab2])
+    oup["ABORT"] = ab2
+    # PDW: its track is boxed in by a drop; a met3 extension west, then up and east over the drop
+    pw = O.at("PDW")
+    pwt = O.track("PDW")
+    c.rect(M3, O.loc(8.6, 0)[0], pwt[1], pwt[0] + 100, pwt[3])
+    pw1 = O.loc(8.9, 0)[0], pw[1]
+    v3(c, *pw1)
+    pw2 = O.loc(10.7, 3.4)
+    path(c, M4, [pw1, (pw1[0], pw2[1]), pw2])
+    oup["PDW"] = pw2
+    tr = O.at("TRIP")
+    v3(c, *tr)
+    oup["TRIP"] = tr
+    rx, ry = O.loc(21.4, 0)[0], O.at("RST")[1]
+    v3(c, rx, ry)
+    oup["RST"] = (rx, ry)
+    qa = O.loc(24.2, 0)[0], O.at("Q")[1]
+    v3(c, *qa)
+    qb = O.loc(25.8, 0)[0], qa[1]
+    path(c, M4, [qa, qb])
+    oup["Q"] = qb
+
+    # ---- lq_holdoff's ports (all go down) -------------------------------------------------------
+    hdn = {}
+    for n, lx in (("TRIP", None), ("Q", None), ("RSTB", None), ("WAKE", None), ("PD", None),
+                  ("PDW", 90.0), ("SEL1", None), ("SEL0", None)):
+        y = H.at(n)[1]
+        x = H.at(n)[0] if lx is None else H.loc(lx, 0)[0]
+        if n == "SEL1":
+            x = H.track(n)[2] - 400
+        if n == "SEL0":
+            x = H.track(n)[2] - 400
+        if n in ("Q", "RSTB", "PD", "WAKE", "TRIP"):
+            x = H.track(n)[2] - 400
+        v3(c, x, y)
+        hdn[n] = (x, y)
+
+    # ---- channels -------------------------------------------------------------------------------
+    def channel(nets, y0, ylo, yhi):
+        """Each net: its track (met3, at y0 + k * PITCH in the order given) from its leftmost to
+        its rightmost point, and met4 lines from each point (a via3 pad) to its track. Points
+        below the channel are at y < ylo, above it at y > yhi; (x, None) is a port at the edge."""
+        out = {}
+        for k, (net, pts) in enumerate(nets):
+            yt = y0 + k * PITCH
+            if net is None:
+                continue
+            xs = [p[0] for p in pts]
+            hl(c, M3, min(xs), max(xs), yt)
+            for (x, y) in pts:
+                if y is None:
+                    continue
+                v34(c, x, yt)
+                vl(c, M4, x, y, yt)
+            out[net] = yt
+        return out
+
+    # lower channel, bottom to top: the bias lines first (their only neighbour over their span
+    # is each other), then the rest; RLOW above RSTR (RLOW's drop from lq_control passes over
+    # RSTR's rise to XLSR).
+    lower = [
+        ("VREF", [kref, (XR, None)]),
+        ("VBN", [kvbn, (XR, None)]),
+        ("RSTR", [D.at("RSTR"), sin["RSTR_ls"], cdown["RSTR"]]),
+        ("RSTRB", [sin["RSTRB"], cdown["RSTRB"]]),
+        ("RLOW", [D.at("RLOW"), cdown["RLOW"]]),
+        ("PUOFF", [D.at("PUOFF"), cdown["PUOFF"]]),
+        ("QENB", [D.at("QENB"), sin["QENB_ls"], cdown["QENB"]]),
+        ("QEN", [sin["QEN"], cdown["QEN"]]),
+        ("Q", [kq, cdown["Q"]]),
+        ("PRE", [kpre, cdown["PRE"]]),
+        ("PD", [kpd, cdown["PD"], (XR, None)]),
+        ("QOUT", [cdown["QOUT"], (XR, None)]),
+    ]
+    lo = channel(lower, u(40.2), u(38.0), u(51.86))
+    # upper channel: Q with an empty track on each side (it carries the quench edge to
+    # lq_holdoff and lq_oneshot)
+    upper = [
+        ("SEL1", [hdn["SEL1"], (XR, None)]),
+        ("SEL0", [hdn["SEL0"], (XR, None)]),
+        ("TRIP", [oup["TRIP"], hdn["TRIP"]]),
+        ("PDW", [oup["PDW"], hdn["PDW"]]),
+        ("RSTB", [oup["RSTB"], hdn["RSTB"]]),
+        (None, []),
+        ("Q", [oup["Q"], hdn["Q"], cup["Q"]]),
+        (None, []),
+        ("WAKE", [hdn["WAKE"], cup["WAKE"]]),
+        ("PD", [hdn["PD"], cup["PD"]]),
+        ("RST", [oup["RST"], cup["RST"]]),
+        ("ABORT", [oup["ABORT"], cup["ABORT"]]),
+    ]
+    up = channel(upper, u(110.4), u(108.94), u(122.96))
+    for net in ("PD", "QOUT", "VREF", "VBN"):
+        c.label(M3, XR - 200, lo[net], net)
+    for net in ("SEL1", "SEL0"):
+        c.label(M3, XR - 200, up[net], net)
+
+    # ---- power ----------------------------------------------------------------------------------
+    # trunks between lq_oneshot and lq_control, down to the bottom edge
+    xs0, xs1 = u(-44.2), u(-41.4)              # VSS, met5
+    xd0, xd1 = u(-40.4), u(-38.2)              # VDD, met4
+    ytop = u(124.6)
+    c.rect(M5, xs0, YB, xs1, ytop)
+    c.rect(M4, xd0, YB, xd1, u(124.3))
+    v4(c, (xs0 + xs1) // 2, YB + 800)
+    c.label(M4, (xs0 + xs1) // 2, YB + 800, "VSS")
+    c.label(M4, (xd0 + xd1) // 2, YB + 800, "VDD")
+    xdv = u(-39.0)                             # via4 column onto the VDD trunk
+
+    # VSS: the driver's met2 rail (stacks every 8 um), a met5 strap to the trunk
+    yv = D.at("VSS")[1]                       # the label sits on the met2 rail's middle
+    c.rect(M5, xs0, u(-10.2), u(106.7), u(-7.6))
+    for x in range(3, 84, 8):
+        if abs(x - 17) < 3:
+            continue                           # the VDDH stub passes here
+        pstack(c, u(x), yv, 2)
+    # VSS: the reset's met2 bar, extended east to a stack under a met5 column up to the ring's top
+    rv = R.track("VSS")
+    c.rect(M2, rv[2] - 100, rv[1], u(106.2), rv[3])
+    pstack(c, u(105.5), (rv[1] + rv[3]) // 2, 2, nx=3)
+    c.rect(M5, u(104.7), u(-10.2), u(106.7), u(36.0))
+    # VSS: over the ring's top, the shifters' rails joined in met3 and brought up at x 36
+    c.rect(M5, u(34.0), u(34.0), u(106.7), u(36.0))
+    for blk in (LR, LQ):
+        sx, sy = blk.loc(1.0, -0.705)
+        via1_at(c, sx, sy)
+        via2_at(c, sx, sy)
+        c.rect(M3, sx - 250, sy - 250, sx + 250, sy + 250)
+    sy = LR.loc(0, -0.705)[1]
+    ysl = u(19.3)                              # 1.36 um under the shifters' MIM plates
+    for blk in (LR, LQ):
+        vl(c, M3, blk.loc(1.0, 0)[0], sy, ysl)
+    hl(c, M3, u(36.0), LQ.loc(1.0, 0)[0], ysl)
+    vl(c, M3, u(36.0), ysl, u(35.0))
+    pstack(c, u(36.0), u(35.0), 3)
+    # VSS: the comparator's rail (west end), a met5 strap to the reset's column
+    kv = K.loc(2.0, 0.35)
+    via1_at(c, *kv)
+    pstack(c, kv[0], kv[1], 1, nx=1, ny=1)
+    c.rect(M5, u(104.7), kv[1] - 800, kv[0] + 800, kv[1] + 800)
+    # VSS: lq_control's rail
+    cy_ = C.loc(0, -4.8)[1]
+    for lx in (1.0, 15.0, 25.0, 47.0, 60.0, 75.0, 88.7, 100.0, 115.0):
+        x = C.loc(lx, 0)[0]
+        via1_at(c, x, cy_)
+        pstack(c, x, cy_, 1, nx=1, ny=1)
+    c.rect(M5, xs0, cy_ - 800, C.loc(115.8, 0)[0], cy_ + 800)
+    # VSS: lq_oneshot's rail
+    oy_ = O.loc(0, -2.8)[1]
+    for lx in (2.0, 15.0, 24.0, 32.0):
+        x = O.loc(lx, 0)[0]
+        via1_at(c, x, oy_)
+        pstack(c, x, oy_, 1, nx=1, ny=1)
+    c.rect(M5, O.loc(1.2, 0)[0], oy_ - 800, xs1, oy_ + 800)
+    # VSS: lq_holdoff's rail
+    hy_ = H.loc(0, 0.2)[1]
+    for lx in (55.0, 62.0, 69.0):
+        x = H.loc(lx, 0)[0]
+        via1_at(c, x, hy_)
+        pstack(c, x, hy_, 1, nx=1, ny=1)
+    c.rect(M5, xs0, hy_ - 800, H.loc(69.8, 0)[0], hy_ + 800)
+
+    # VDD: the driver's rail (west end extended), met4 west to the trunk
+    dd = D.track("VDD")
+    ddx, ddy = u(-1.7), (dd[1] + dd[3]) // 2
+    c.rect(M1, ddx - 130, dd[1], dd[0] + 100, dd[3])
+    stack14(c, ddx, ddy)
+    c.rect(M4, xd0, ddy - 300, ddx + 190, ddy + 300)
+    # VDD: the comparator's rail, a met5 strap west over the lower channel to the trunk
+    kd = K.loc(29.0, 22.35)
+    via1_at(c, *kd)
+    pstack(c, kd[0], kd[1], 1, nx=1, ny=1)
+    yk = u(38.6)
+    c.rect(M5, kd[0] - 800, kd[1] - 800, kd[0] + 800, yk + 800)
+    c.rect(M5, u(-39.8), yk - 800, kd[0] + 800, yk + 800)
+    v4(c, xdv, yk)
+    # VDD: lq_control's rail
+    cv = C.loc(0, 26.4)[1]
+    for lx in (5.0, 12.0, 20.0, 35.0, 57.0, 65.0, 72.0, 82.0, 92.0, 100.0, 108.0, 117.0):
+        x = C.loc(lx, 0)[0]
+        via1_at(c, x, cv)
+        pstack(c, x, cv, 1, nx=1, ny=1)
+    c.rect(M5, u(-39.8), cv - 800, C.loc(117.8, 0)[0], cv + 800)
+    v4(c, xdv, cv)
+    # VDD: lq_oneshot's rail, met5 east to x -45.8, then met4 under the VSS trunk
+    ov = O.loc(0, 11.1)[1]
+    for lx in (0.8, 8.5, 15.8, 28.0):
+        x = O.loc(lx, 0)[0]
+        via1_at(c, x, ov)
+        pstack(c, x, ov, 1, nx=1, ny=1)
+    xo4 = u(-46.6)
+    c.rect(M5, O.loc(0.0, 0)[0], ov - 800, xo4 + 710, ov + 800)
+    v4(c, xo4, ov)
+    c.rect(M4, xo4 - 600, ov - 500, xd1, ov + 500)
+    # VDD: lq_holdoff's rail, met4 east under the VSS strap to the trunk
+    hv = H.loc(0, 0.2)[1]
+    for lx in (16.0, 22.0):
+        x = H.loc(lx, 0)[0]
+        via1_at(c, x, hv)
+        pstack(c, x, hv, 1, top=4, nx=1, ny=1)
+    c.rect(M4, H.loc(15.4, 0)[0], hv - 500, xd1, hv + 500)
+
+    # VDDH: over the driver's met2 rail (stacks), the n ring, the shifters, the bottom-edge stub
+    yh = D.at("VDDH")[1]                      # the label sits on the met2 rail's middle
+    c.rect(M5, u(-6.55), yh - 1000, u(86.0), yh + 1000)
+    for x in (22, 30, 37, 47, 58, 64, 76, 83):
+        pstack(c, u(x), yh, 2)
+    # the n-well ring's left column
+    pstack(c, nxl, yh, 1, nx=1, ny=1)
+    via1_at(c, nxl, yh)
+    # shifters: their VDDH rails extended west, met3 up and east, met4 down at x 70
+    for blk in (LR, LQ):
+        hx, hy = blk.loc(-0.3, 9.665)
+        c.rect(M1, hx - 130, blk.loc(0, 9.545)[1], blk.loc(1.8, 0)[0], blk.loc(0, 9.785)[1])
+        via1_at(c, hx, hy)
+        via2_at(c, hx, hy)
+        c.rect(M3, hx - 250, hy - 250, hx + 250, u(33.5))
+    c.rect(M3, LR.loc(-0.55, 0)[0], u(32.5), u(70.6), u(33.5))
+    for yv3 in (u(32.8), u(33.2)):
+        for xv3 in (u(69.8), u(70.2)):
+            c.rect(VIA3, xv3 - 100, yv3 - 100, xv3 + 100, yv3 + 100)
+    c.rect(M4, u(69.4), yh, u(70.6), u(33.5))
+    v4(c, u(70.0), yh)
+    # the VDDH port: met4 from the strap down to the bottom edge
+    c.rect(M4, u(16.0), YB, u(18.0), yh + 600)
+    v4(c, u(17.0), yh)
+    c.label(M4, u(17.0), YB + 500, "VDDH")
+    return c

@@ -468,3 +468,30 @@ schematic.
   ns at ss_rclow). Not met: the tracks of those nets are to be re-planned.
 - **Code 0's hold-off +29.9 % at ss_cold, 70 C after those sizes** (holdoff bench; -28.1 % at
   ff_hot, 0 C): code 0's cap 5.19 -> 5.11 um: +28.8 / -28.8 %.
+
+## The channel's top (lq_channel drawn)
+
+Found by `signoff run` of a scratch configuration listing lq_channel and its leaves (`--only
+lock,drc,lvs,pex`) on the first drawn versions of layout/lq_channel.py; LVS matched at the first
+run, every failure was DRC.
+- **Via stacks too close to MIM bottom plates** (capm.2b_a, 1.2 um; Magic's capm.11, 1.34 um from
+  a capm): the 1.2 um met3 pads of the power stacks on lq_control's and lq_oneshot's VSS rails
+  (1.16 um from the caps under the rails), the VBN and PD stacks on lq_comparator (0.31 um from
+  XCPB's and XCCL's plates) and the level shifters' VSS line in met3 (0.37 um under XCD's plate).
+  Cause: pads sized for current, placed without the plates' 1.2 um. Fix: 0.5 um met3 pads on
+  single stacks (the met4 pad stays 1.2 um for the via4); VBN's via2/via3 1.2 um further west on
+  a met2 link, PD's stack moved onto XPC's gate bar 1.4 um above XCCL's plate, the shifters'
+  VSS line 1.36 um under their plates.
+- **via3 on lq_driver's tracks without its met3 enclosure** (via3.4, Magic's via3.5): the
+  driver's tracks are 0.3 um high between their via2 pads. Fix: a met3 strip 0.38 um high along
+  the whole track under each via3 (a pad alone left a 0.29 um notch beside the via2 pads, m3.2).
+- **RSTS's stack 0.275 um from the reset's anode plate** (m3.3cd: 0.4 um from met3 wider than
+  3 um). Fix: the via2/via3 0.475 um below the gate bar, on a met2 link.
+- **via3s of the anode plates not enclosed by met4** (m4.3): the met4 was drawn from one
+  horizontal slab of the reset's L-shaped plate while the vias filled the whole plate. Fix: the
+  met4 is the plates' own polygons joined by the bridge and the bar.
+- **A VSS stack on lq_control's rail against a cap's met4 drop** (m4.2, 0.29 um): its x (90.0)
+  lay outside the clear run (87.45 - 89.95) read for it. Fix: 88.7. A VDD stack there (74.0)
+  met Q's new rise at 75.0 in the same way: 72.0.
+- **lq_oneshot's VDD strap 1.5 um from the VSS trunk** (m5.2, 1.6 um): the via4's 1.6 um met5 pad
+  reached past the strap's end. Fix: the via4 0.1 um further west.
