@@ -5,7 +5,6 @@ Lecquen held: an avalanche held on through the reset (DR3): RST must pulse, neve
 * pulses. Released from power-down at 20 ns; the photon at 300 ns; hold-off code 0.
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param tph1=300n
 VDD vdd 0 {vdd}

@@ -11,7 +11,6 @@ Lecquen hold-off: anode 50 %-to-50 % of VDDH after a long-armed photon and after
 * the worst of pass 1 and every B.
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param tph1=300n dsw=0.5n tb=1 nsw=1 sweep=1
 * a cycle holds two hold-offs of up to 1.4 x nominal, two resets and the re-arm
@@ -42,11 +41,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * only what the post script and the measures read (about 0.93 of the time of saving all)
-save v(vdd) v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.xhld.rcn) v(xfe.xch.xhld.vth) v(xfe.xch.xhld.chg) v(xfe.xch.trip) v(phb)
+save v(vdd) v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.xhld_rcn) v(xfe.xch.xhld_vth) v(xfe.xch.xhld_chg) v(xfe.xch.trip) v(phb)
 let t1 = 300n + 1.4 * nomv + 20n
 * at most 200 ps a step, as pass 2 (50 ps gave the same hold-off to 0.01 ns, ss_cold, code 0, 0 C)
 tran 20p $&t1 0 200p
-wrdata pass1.txt v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.xhld.rcn) v(xfe.xch.xhld.vth) v(xfe.xch.xhld.chg) v(xfe.xch.trip)
+wrdata pass1.txt v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.xhld_rcn) v(xfe.xch.xhld_vth) v(xfe.xch.xhld_chg) v(xfe.xch.trip)
 if sweepv > 0.5
   let half = v(vdd)[0] / 2
   meas tran trr when v(xfe.xch.rst)=$&half rise=1 from=300n
@@ -61,7 +60,7 @@ if sweepv > 0.5
   alterparam nsw = $&nswv
   reset
   tran 20p $&tend 0 200p
-  wrdata pass2.txt v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(phb) v(xfe.xch.xhld.rcn)
+  wrdata pass2.txt v(anode) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(phb) v(xfe.xch.xhld_rcn)
 end
 .endc
 .end

@@ -93,8 +93,8 @@ def measure():
     w = read_wrdata(os.path.join(d, "pass1.txt"))
     t = w["time"]
     anode, iav, rst, rc, vth, chg, trip = need(
-        w, "v(anode)", "v(xd.iav)", "v(xfe.xch.rst)", "v(xfe.xch.xhld.rcn)",
-        "v(xfe.xch.xhld.vth)", "v(xfe.xch.xhld.chg)", "v(xfe.xch.trip)")
+        w, "v(anode)", "v(xd.iav)", "v(xfe.xch.rst)", "v(xfe.xch.xhld_rcn)",
+        "v(xfe.xch.xhld_vth)", "v(xfe.xch.xhld_chg)", "v(xfe.xch.trip)")
     onsets = timing.avalanche_onsets(t, iav, TPH1 - 1e-9)
     if not onsets:
         raise MeasureError("pass 1: the photon fired no avalanche")

@@ -3,7 +3,6 @@ Lecquen active supply current with no photons: both supplies summed, IBIAS repor
 * point: the post script averages over 1-2 us (the wake is long over).
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}

@@ -3,7 +3,6 @@ Lecquen power-down current: both supplies summed, the diode's passive path exclu
 * transient, never an operating point: the post script averages over 1-2 us.
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}

@@ -5,7 +5,6 @@ Lecquen power-up in either supply order (DR12): the diode stays disarmed until P
 * the time the diode is armed with VDDH at its full value before PD is released (must be 0).
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param order=0
 .param th0={1u + 2u*order} tl0={2u - 2u*order}

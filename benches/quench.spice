@@ -12,7 +12,6 @@ Lecquen quench: avalanche onset to anode at 90 % of VDDH, long-armed and across 
 * re-armed (the reset maybe still on).
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param tph1=400n per=90n dsw=0.15n tb=1 nsw=1
 VDD vdd 0 {vdd}

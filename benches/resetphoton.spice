@@ -5,7 +5,6 @@ Lecquen photon during reset (issue 4 case 1): each quench must give its own QOUT
 * fall. The post script counts quenches (anode rising through 90 % of VDDH) and QOUT pulses.
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param tph1=300n
 VDD vdd 0 {vdd}

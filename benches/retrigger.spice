@@ -26,7 +26,6 @@ Lecquen retrigger: spurious quenches in the 1 us after reset with no photon, hol
 * 3.6 V on the drawn leaves was 185.31 mV against 185.19 mV with 200 ps.
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param tph1=300n selx={sel} phx=0 rtx=1e12 vhi=0.26 vlo=0.09
 VDD vdd 0 {vdd}
@@ -53,9 +52,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * only what the post script and the measures read (about 0.93 of the time of saving all)
-save v(vdd) v(anode) v(xd.lat) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.qen) v(xfe.xch.rstg) v(xfe.xch.xdrv.pug) v(qout)
+save v(vdd) v(anode) v(xd.lat) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.qen) v(xfe.xch.rstg) v(xfe.xch.xdrv_pug) v(qout)
 tran 20p 1420n 0 200p
-wrdata retrigger.txt v(anode) v(xd.lat) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.qen) v(xfe.xch.rstg) v(xfe.xch.xdrv.pug) v(qout)
+wrdata retrigger.txt v(anode) v(xd.lat) v(xd.iav) v(xfe.xch.q) v(xfe.xch.rst) v(xfe.xch.qen) v(xfe.xch.rstg) v(xfe.xch.xdrv_pug) v(qout)
 * pass 2: no photon, code 3, the anode on the bench source; three ramps (a failed meas keeps its
 * old value, so each reading starts at -1 and a missing one stops the pass: the post script then
 * finds no trip_ramp.txt and fails)

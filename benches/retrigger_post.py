@@ -49,7 +49,7 @@ def measure():
     t = w["time"]
     anode, lat, iav, q, rst, qen, rstg, pug = need(
         w, "v(anode)", "v(xd.lat)", "v(xd.iav)", "v(xfe.xch.q)", "v(xfe.xch.rst)", "v(xfe.xch.qen)",
-        "v(xfe.xch.rstg)", "v(xfe.xch.xdrv.pug)")
+        "v(xfe.xch.rstg)", "v(xfe.xch.xdrv_pug)")
     r = timing.after_reset(t, iav, rst, q, qen, anode, vdd, vddh, TPH1 - 1e-9, WINDOW)
     onset, rst_rise, rst_fall, end = r["onset"], r["rst_rise"], r["rst_fall"], r["end"]
     q_fall = timing.first_crossing(t, q, 0.5 * vdd, "fall", rst_rise, what="Q")

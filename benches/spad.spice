@@ -2,6 +2,9 @@
 *
 * As the specification and architecture.md ("The diode bench model") give it:
 * - 2 pF from ANODE to VSS (the diode's junction at the anode);
+* - 0.2 pF from ANODE to VSS for what lies between the diode and the drawn channel's ANODE pin (the
+*   pad and the route to the diode; architecture.md budgets the anode at 2.2 pF); the channel's own
+*   anode wiring is in its extraction;
 * - a passive path of 100 kohm from ANODE to the pin PASSIVE, which the deck ties to VSS through a
 *   0 V source: that source's current is the passive path's, subtracted from power-down current;
 * - an avalanche current (V_EX - V_ANODE) / 1 kohm into ANODE while a latch is set, with
@@ -20,6 +23,7 @@
 * Ports: ANODE PHOTON PASSIVE VSS; parameters: vex (V_EX, volts), stuck (0 or 1).
 .subckt lq_spad ANODE PHOTON PASSIVE VSS vex=3.25 stuck=0
 CJ ANODE VSS 2p
+CPAD ANODE VSS 0.2p
 RPASS ANODE PASSIVE 100k
 * Excess bias, as a node so the benches can save it.
 BEX EX VSS V = {vex} - v(ANODE, VSS)

@@ -5,7 +5,6 @@ Lecquen stress (DR14): the largest voltage across two terminals of any 1.8 V dev
 * between any two of its terminals, less this run's VDD.
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}

@@ -5,7 +5,6 @@ Lecquen two channels on one bias (DR7, issue 4 case 3): the awake channel works 
 * channel 2's spurious quenches in the 1 us after its reset and prints VREF.
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .param tph1=300n
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}

@@ -6,7 +6,6 @@ Lecquen wake: power-down release to the first valid quench
 * must be the full code-3 hold-off (the RC may not have run during the wake).
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/drive.spice
-.include $ROOT/cells/lq_channel.spice
 .include $ROOT/cells/lq_frontend.spice
 .param train=1 tph2=1
 VDD vdd 0 {vdd}
@@ -30,10 +29,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * only what the post script and the measures read (about 0.93 of the time of saving all)
-save v(vddh) v(pd) v(anode) v(xd.iav) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv.pug) v(xfe.xch.abort)
+save v(vddh) v(pd) v(anode) v(xd.iav) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv_pug) v(xfe.xch.abort)
 * at most 200 ps a step, both passes (50 ps gave the same figures to 0.01 ns at tt)
 tran 20p 600n 0 200p
-wrdata pass1.txt v(pd) v(anode) v(xd.iav) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv.pug) v(xfe.xch.abort)
+wrdata pass1.txt v(pd) v(anode) v(xd.iav) v(qout) v(xfe.xch.rstg) v(xfe.xch.rst) v(xfe.xch.xdrv_pug) v(xfe.xch.abort)
 let half = v(vddh)[0] / 2
 * If RSTG never falls (the wake reset does not end), twr keeps this value, pass 2 still runs, and
 * the post script prints the figures of a channel that did not wake

@@ -58,7 +58,7 @@ def measure():
     post.emit("qout_pulses_during_wake", timing.count_edges(t1, qout, 0.5 * vdd, "rise", rel,
                                                             wake_end))
     # DR2 at the wake reset: time the pull-up is on (its gate below VDDH/2) while RSTG is up.
-    pug = need(w1, "v(xfe.xch.xdrv.pug)")[0]
+    pug = need(w1, "v(xfe.xch.xdrv_pug)")[0]
     post.emit("wake_overlap_ns", timing.overlap(t1, pug, 0.5 * vddh, rstg, 0.5 * vddh,
                                                 a_high=False, after=rel, before=wake_end) * 1e9)
     post.emit("release_to_quench_ns", (q90 - rel) * 1e9)

@@ -468,6 +468,18 @@ schematic.
   ns at ss_rclow). Not met: the tracks of those nets are to be re-planned.
 - **Code 0's hold-off +29.9 % at ss_cold, 70 C after those sizes** (holdoff bench; -28.1 % at
   ff_hot, 0 C): code 0's cap 5.19 -> 5.11 um: +28.8 / -28.8 %.
+- **CI still over 45 minutes (4027-4210 s)**: the spec stage is CPU-bound (22,216 s of simulation
+  on 8 cores in the CI run of 9db926f: 100 holdoff runs 9,485 s, 10 quench runs 8,034 s, the
+  longest 1,048 s at ss_cold, 3.6 V; 50 retrigger runs 2,842 s), and the planted faults run side
+  by side, stuck_latch's 20 retrigger runs on a third of the cores (21 minutes of the faults' 1,280
+  s). Tried: `reltol` 3e-4 in place of 1e-4 (quench bench, the drawn leaves): 330 s against 483 s
+  at tt, 3.0 V, the figure 3.3149 against 3.3035 ns; the hold-off at ss_cold, 70 C, code 0 28.98
+  against 28.8 %; but at ss_cold, 3.0 V the quench sweep's coverage check failed (largest step
+  0.270 ns, at most 0.25: A's reset moved more from cycle to cycle), so 1e-4 stays. The quench
+  sweep spends most of its cycles where the figure is 1.1-1.8 ns under its worst (ss_cold, 3.0 V:
+  30 of 111 B photons meet the anode still held at VDDH and fire nothing; the worst is the first B
+  that fires, as the anode starts to fall); a sweep fine only there would save about a third of
+  the quench runs' time. Not done: CI stays over the 45 minutes (signoff/pending, layout).
 
 ## The channel's top (lq_channel drawn)
 
