@@ -23,15 +23,28 @@ Floor plan (x to the right, y up; leaf origins in um):
     entering it from below, 2 um wide, at x 12.8 - 14.8 of the comparator (its MIM caps fill its
     left side: the anode crosses no cap, and passes 2.9 um from VREF's via); a 6 um stub from the
     bar down to the bottom edge, the pad side, where ANODE is labelled.
-  - lower channel (y 40 - 49): met3 tracks, one a net, between the bottom row and lq_control at
-    (-10, 76); every vertical is met4 (the driver has no met4; the control's pass between its
-    caps). The control's QEN, QENB and Q stand over XLSQ and towards the comparator; its
-    level-down inputs (RLOW, PUOFF) and RSTR reach the driver's left end. VREF and VBN take the
-    two lowest tracks, where their only neighbour over their span is each other.
-  - lq_oneshot at (-85, 54), left of the control, and lq_holdoff, the large RC array, at
-    (-67.8, 123.6) on top, farthest from the anode. The upper channel (y 110 - 119) carries their
-    nets (TRIP, PDW, RSTB, Q, WAKE, PD, RST, ABORT) and SEL0/SEL1 to the right edge; Q has an
-    empty track on each side.
+  - the channels (DR14, no 1.8 V device over VDD + 100 mV: a net's coupling to a switching
+    neighbour kicks it past the rail). Each is a column of slots 0.8 um apart, met3 0.4 um wide,
+    with a VSS shield in every other slot: no two signal tracks are side by side. The shields run
+    the channel's whole length and end on a met4 comb at x -42.8 with via4s onto the met5 VSS
+    trunk. Related nets (RSTR/RSTRB, QEN/QENB, PUOFF/RLOW, RST/ABORT/RSTB) are three or more
+    slots apart; Q has an empty slot on each side, between it and its shields. Every vertical is
+    met4. Drops of different nets are moved apart along the leaves' port tracks (RSTR's and
+    RSTRB's 3 um, QEN's and QENB's 5.4 um, Q's and RSTB's into lq_holdoff 21.6 um), with a VSS
+    line in met4, hung from a channel's shield, between those that still run side by side:
+    RSTR's and RSTRB's and Q's and QEN's into lq_control, RSTB's and ABORT's into lq_oneshot,
+    and between the four driver inputs (RLOW, RSTR, PUOFF, QENB), which rise 2 - 3.2 um apart
+    through the driver. Each level shifter's input pair (1.3 um apart on the gate bars)
+    jogs apart in met4, 6 um, over the shifter before it rises.
+  - lower channel (y 40.2 - 61.0, 27 slots): between the bottom row and lq_control at
+    (-10, 88); the control's QEN, QENB and Q stand over XLSQ and towards the comparator; its
+    level-down inputs (RLOW, PUOFF) and RSTR reach the driver's left end. Bottom to top: VREF,
+    VBN, RSTR, RLOW, QENB, PD, RSTRB, PUOFF, QEN, QOUT, PRE, Q (next to the control).
+  - lq_oneshot at (-85, 66), left of the control, and lq_holdoff, the large RC array, at
+    (-67.8, 144.4) on top, farthest from the anode. The upper channel (y 122.4 - 140.0, 23 slots)
+    carries their nets and SEL0/SEL1 to the right edge. Bottom to top: Q (two of its three drops
+    come from below), RST, PDW, ABORT, TRIP, RSTB, WAKE, PD, SEL0, SEL1. RSTB enters lq_holdoff
+    at its track's west end, 21.6 um from Q's drop (the two ports' tracks are 0.7 um apart).
   - no top-level line crosses a leaf's MIM cap; via2/via3 pads stay 1.2 um from the caps' bottom
     plates.
   - power: a VSS trunk (met5, 2.8 um) and a VDD trunk (met4, 2.2 um) side by side between
@@ -55,7 +68,15 @@ from lq_reset import draw_lq_reset
 
 VIA4, M5 = (71, 44), (72, 20)
 W = 400                 # signal line width (met3 tracks, met4 verticals)
-PITCH = 800             # channel track pitch
+PITCH = 800             # channel slot pitch: a signal track or a VSS shield in each slot
+S = "S"                 # a VSS shield slot in a channel (None: an empty slot)
+XCOMB = -42.8           # the shields' met4 comb on the VSS trunk (um)
+# the channels' slots (bottom to top) and what they set: each signal between two shields
+NLO, NUP = 27, 23
+Y_LO = 40.2                              # the lower channel's lowest slot
+Y_CTL = Y_LO + (NLO - 1) * 0.8 + 2.86    # lq_control's and lq_oneshot's bottom edge
+Y_UP = Y_CTL + 57.08 + 1.46              # the upper channel's lowest slot (over both)
+Y_HLD = Y_UP + (NUP - 1) * 0.8 + 3.76    # lq_holdoff's bottom edge
 
 
 def u(v):
@@ -259,9 +280,9 @@ def draw_lq_channel(ly):
     LR = Block(c, ls, 38.9, 21.0)             # XLSR: IN = RSTRB, INB = RSTR, OUTB = RST_H
     LQ = Block(c, ls, 53.1, 21.0)             # XLSQ: IN = QEN, INB = QENB, OUTB = QENB_H
     K = Block(c, cmp_, 111.35, 14.0)
-    C = Block(c, ctl, -10.0, 76.0)
-    O = Block(c, osh, -85.0, 54.0)
-    H = Block(c, hld, -67.8, 123.6)
+    C = Block(c, ctl, -10.0, Y_CTL + 24.14)    # its bottom edge 24.14 under its origin
+    O = Block(c, osh, -85.0, Y_CTL + 2.14)     # its bottom edge 13.99 under its origin
+    H = Block(c, hld, -67.8, Y_HLD + 0.64)
 
     XR = u(146.0)                             # right edge: signal ports
     YB = u(-14.5)                             # bottom edge: ANODE and the supplies
@@ -336,8 +357,13 @@ def draw_lq_channel(ly):
         jx, jy = blk.loc(4.5, 4.325)                     # INB: left of the OUT met2 line
         c.rect(M1, jx - 130, jy - 115, blk.loc(4.6, 0)[0], jy + 115)
         stack14(c, jx, jy)
-        sin[a] = (ix, iy)
-        sin[b + "_ls"] = (jx, jy)
+        # the pair's rises 1.3 um apart over the gate bars: each jogs away from the other in met4
+        # over the shifter (IN west, INB east, 6 um apart) before it rises to its track
+        ia, ja = (blk.loc(0.2, 0)[0], u(33.0)), (blk.loc(7.5, 0)[0], u(32.0))
+        path(c, M4, [(ix, iy), (ix, ia[1]), ia])
+        path(c, M4, [(jx, jy), (jx, ja[1]), ja])
+        sin[a] = ia
+        sin[b + "_ls"] = ja
 
     # ---- comparator ports --------------------------------------------------------------------
     kq = K.at("Q")
@@ -377,14 +403,21 @@ def draw_lq_channel(ly):
     kvbn = (xvbn, b1[1])
 
     # ---- driver's 1.8 V ports -------------------------------------------------------------------
-    for n in ("RLOW", "RSTR", "PUOFF", "QENB"):
-        v3t(c, D, n, D.at(n)[0])
+    # the four rise side by side through the driver to the lower channel: each at the end of
+    # its track farthest from its neighbours, and a VSS line in met4 between every two (the
+    # driver has no met4 of its own)
+    dpt = {}
+    for n, lx in (("RLOW", 0.7), ("RSTR", 3.6), ("PUOFF", 6.78), ("QENB", 8.76)):
+        dpt[n] = v3t(c, D, n, u(lx))
+    dvss = [u(2.15), u(5.19), u(7.77)]
 
     # ---- lq_control's ports: vias on their tracks, between its caps ---------------------------
     cdown = {}                                # ports that go down to the lower channel
-    for n, lx in (("PD", 31.0), ("RLOW", None), ("PUOFF", 65.0), ("RSTRB", 80.0),
-                  ("RSTR", 82.2), ("QOUT", None), ("QENB", 106.0), ("QEN", 108.4),
-                  ("Q", 111.5)):
+    # drops of related nets 3 um or more apart (RSTRB at its track's west end, RSTR at its east
+    # end; QENB at its west end); Q at its track's east end, 5 um from QEN, a VSS line between
+    for n, lx in (("PD", 31.0), ("RLOW", None), ("PUOFF", 65.0), ("RSTRB", 79.15),
+                  ("RSTR", 82.2), ("QOUT", None), ("QENB", 102.3), ("QEN", 107.665),
+                  ("Q", 112.7)):
         y = C.at(n)[1]
         x = C.at(n)[0] if lx is None else C.loc(lx, 0)[0]
         v3(c, x, y)
@@ -396,7 +429,7 @@ def draw_lq_channel(ly):
     path(c, M4, [pa, (pa[0], pb[1]), pb], 360)
     cdown["PRE"] = pb
     cup = {}                                  # ports that go up to the upper channel
-    for n, lx in (("PD", 28.0), ("RST", 44.5), ("ABORT", 49.0), ("Q", 75.0)):
+    for n, lx in (("PD", 28.0), ("RST", 44.5), ("ABORT", 49.0), ("Q", 73.2)):
         y = C.at(n)[1]
         x = C.loc(lx, 0)[0]
         v3(c, x, y)
@@ -409,7 +442,7 @@ def draw_lq_channel(ly):
 
     # ---- lq_oneshot's ports (all go up, between its top caps) -----------------------------------
     oup = {}
-    ox, oy = O.loc(3.0, 0)[0], O.at("RSTB")[1]
+    ox, oy = O.loc(1.95, 0)[0], O.at("RSTB")[1]   # 2.35 um west of ABORT, a VSS line between
     v3(c, ox, oy)
     oup["RSTB"] = (ox, oy)
     ab = O.at("ABORT")
@@ -448,66 +481,97 @@ def draw_lq_channel(ly):
             x = H.track(n)[2] - 400
         if n == "SEL0":
             x = H.track(n)[2] - 400
-        if n in ("Q", "RSTB", "PD", "WAKE", "TRIP"):
+        if n in ("Q", "PD", "WAKE", "TRIP"):
             x = H.track(n)[2] - 400
+        if n == "RSTB":                       # at its track's west end: 21.6 um from Q's drop
+            x = H.track(n)[0] + 400
         v3(c, x, y)
         hdn[n] = (x, y)
 
     # ---- channels -------------------------------------------------------------------------------
-    def channel(nets, y0, ylo, yhi):
-        """Each net: its track (met3, at y0 + k * PITCH in the order given) from its leftmost to
-        its rightmost point, and met4 lines from each point (a via3 pad) to its track. Points
-        below the channel are at y < ylo, above it at y > yhi; (x, None) is a port at the edge."""
-        out = {}
-        for k, (net, pts) in enumerate(nets):
+    def channel(slots, y0):
+        """Slots from y0 up, PITCH apart: a net (its track, met3, from its leftmost to its
+        rightmost point, and met4 lines from each point, a via3 pad, to its track), S (a VSS
+        shield over the channel's whole length, joined to the comb on the VSS trunk) or None
+        (empty). (x, None) is a port at the edge. Returns each net's track y and the shields'."""
+        out, shields = {}, []
+        xs = [p[0] for slot in slots if slot not in (S, None) for p in slot[1]]
+        xw, xe = min(min(xs), u(XCOMB) - 600), max(xs)
+        for k, slot in enumerate(slots):
             yt = y0 + k * PITCH
-            if net is None:
+            if slot is None:
                 continue
-            xs = [p[0] for p in pts]
-            hl(c, M3, min(xs), max(xs), yt)
+            if slot == S:
+                hl(c, M3, xw, xe, yt)
+                v3(c, u(XCOMB), yt)
+                shields.append(yt)
+                continue
+            net, pts = slot
+            px = [p[0] for p in pts]
+            hl(c, M3, min(px), max(px), yt)
             for (x, y) in pts:
                 if y is None:
                     continue
                 v34(c, x, yt)
                 vl(c, M4, x, y, yt)
             out[net] = yt
-        return out
+        # the comb: a met4 bar over the shields' via3s, via4s onto the met5 VSS trunk
+        c.rect(M4, u(XCOMB) - 600, shields[0] - 600, u(XCOMB) + 600, shields[-1] + 600)
+        for yv in range(shields[0], shields[-1] + 1, 4 * PITCH):
+            v4(c, u(XCOMB), yv)
+        return out, shields
 
-    # lower channel, bottom to top: the bias lines first (their only neighbour over their span
-    # is each other), then the rest; RLOW above RSTR (RLOW's drop from lq_control passes over
-    # RSTR's rise to XLSR).
+    # lower channel, bottom to top: a VSS shield between every two signal tracks; related nets
+    # (RSTR/RSTRB, QEN/QENB, PUOFF/RLOW) three or more slots apart; Q in the top slot, next to
+    # lq_control, with an empty slot on each side between it and its shields.
     lower = [
-        ("VREF", [kref, (XR, None)]),
-        ("VBN", [kvbn, (XR, None)]),
-        ("RSTR", [D.at("RSTR"), sin["RSTR_ls"], cdown["RSTR"]]),
-        ("RSTRB", [sin["RSTRB"], cdown["RSTRB"]]),
-        ("RLOW", [D.at("RLOW"), cdown["RLOW"]]),
-        ("PUOFF", [D.at("PUOFF"), cdown["PUOFF"]]),
-        ("QENB", [D.at("QENB"), sin["QENB_ls"], cdown["QENB"]]),
-        ("QEN", [sin["QEN"], cdown["QEN"]]),
-        ("Q", [kq, cdown["Q"]]),
-        ("PRE", [kpre, cdown["PRE"]]),
-        ("PD", [kpd, cdown["PD"], (XR, None)]),
-        ("QOUT", [cdown["QOUT"], (XR, None)]),
+        S, ("VREF", [kref, (XR, None)]),
+        S, ("VBN", [kvbn, (XR, None)]),
+        S, ("RSTR", [dpt["RSTR"], sin["RSTR_ls"], cdown["RSTR"]]),
+        S, ("RLOW", [dpt["RLOW"], cdown["RLOW"]]),
+        S, ("QENB", [dpt["QENB"], sin["QENB_ls"], cdown["QENB"]]),
+        S, ("PD", [kpd, cdown["PD"], (XR, None)]),
+        S, ("RSTRB", [sin["RSTRB"], cdown["RSTRB"]]),
+        S, ("PUOFF", [dpt["PUOFF"], cdown["PUOFF"]]),
+        S, ("QEN", [sin["QEN"], cdown["QEN"]]),
+        S, ("QOUT", [cdown["QOUT"], (XR, None)]),
+        S, ("PRE", [kpre, cdown["PRE"]]),
+        S, None, ("Q", [kq, cdown["Q"]]), None, S,
     ]
-    lo = channel(lower, u(40.2), u(38.0), u(51.86))
-    # upper channel: Q with an empty track on each side (it carries the quench edge to
-    # lq_holdoff and lq_oneshot)
+    assert len(lower) == NLO
+    lo, lsh = channel(lower, u(Y_LO))
+    for xl in dvss:                           # down from the lowest shield between the rises
+        v3(c, xl, lsh[0])
+        vl(c, M4, xl, lsh[0], u(3.6))
+    # VSS lines in met4 up from the top shield into lq_control between parallel drops: RSTRB's
+    # and RSTR's, QEN's and Q's (under the control's port tracks, in its clear columns)
+    for lx in (80.65, 110.2):
+        xl = C.loc(lx, 0)[0]
+        v3(c, xl, lsh[-1])
+        vl(c, M4, xl, lsh[-1], C.loc(0, 0.4)[1])
+    # upper channel: the same rule; RST, ABORT and RSTB apart; Q in the lowest signal slot (two
+    # of its three drops come from below) with an empty slot on each side; SEL0 and SEL1, from
+    # lq_holdoff to the right edge, on top.
     upper = [
-        ("SEL1", [hdn["SEL1"], (XR, None)]),
-        ("SEL0", [hdn["SEL0"], (XR, None)]),
-        ("TRIP", [oup["TRIP"], hdn["TRIP"]]),
-        ("PDW", [oup["PDW"], hdn["PDW"]]),
-        ("RSTB", [oup["RSTB"], hdn["RSTB"]]),
-        (None, []),
-        ("Q", [oup["Q"], hdn["Q"], cup["Q"]]),
-        (None, []),
-        ("WAKE", [hdn["WAKE"], cup["WAKE"]]),
-        ("PD", [hdn["PD"], cup["PD"]]),
-        ("RST", [oup["RST"], cup["RST"]]),
-        ("ABORT", [oup["ABORT"], cup["ABORT"]]),
+        S, None, ("Q", [oup["Q"], hdn["Q"], cup["Q"]]), None,
+        S, ("RST", [oup["RST"], cup["RST"]]),
+        S, ("PDW", [oup["PDW"], hdn["PDW"]]),
+        S, ("ABORT", [oup["ABORT"], cup["ABORT"]]),
+        S, ("TRIP", [oup["TRIP"], hdn["TRIP"]]),
+        S, ("RSTB", [oup["RSTB"], hdn["RSTB"]]),
+        S, ("WAKE", [hdn["WAKE"], cup["WAKE"]]),
+        S, ("PD", [hdn["PD"], cup["PD"]]),
+        S, ("SEL0", [hdn["SEL0"], (XR, None)]),
+        S, ("SEL1", [hdn["SEL1"], (XR, None)]),
+        S,
     ]
-    up = channel(upper, u(110.4), u(108.94), u(122.96))
+    assert len(upper) == NUP
+    up, ush = channel(upper, u(Y_UP))
+    # a VSS line in met4 down from the lowest shield into lq_oneshot between RSTB's and ABORT's
+    # rises (the oneshot's VDD stack at x 0.8 leaves no room for them further apart)
+    xl = O.loc(3.1, 0)[0]
+    v3(c, xl, ush[0])
+    vl(c, M4, xl, ush[0], O.loc(0, 6.0)[1])
     for net in ("PD", "QOUT", "VREF", "VBN"):
         c.label(M3, XR - 200, lo[net], net)
     for net in ("SEL1", "SEL0"):
@@ -517,9 +581,9 @@ def draw_lq_channel(ly):
     # trunks between lq_oneshot and lq_control, down to the bottom edge
     xs0, xs1 = u(-44.2), u(-41.4)              # VSS, met5
     xd0, xd1 = u(-40.4), u(-38.2)              # VDD, met4
-    ytop = u(124.6)
+    ytop = u(Y_HLD + 1.64)
     c.rect(M5, xs0, YB, xs1, ytop)
-    c.rect(M4, xd0, YB, xd1, u(124.3))
+    c.rect(M4, xd0, YB, xd1, u(Y_HLD + 1.34))
     v4(c, (xs0 + xs1) // 2, YB + 800)
     c.label(M4, (xs0 + xs1) // 2, YB + 800, "VSS")
     c.label(M4, (xd0 + xd1) // 2, YB + 800, "VDD")

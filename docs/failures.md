@@ -507,3 +507,42 @@ run, every failure was DRC.
   met Q's new rise at 75.0 in the same way: 72.0.
 - **lq_oneshot's VDD strap 1.5 um from the VSS trunk** (m5.2, 1.6 um): the via4's 1.6 um met5 pad
   reached past the strap's end. Fix: the via4 0.1 um further west.
+- **Top-level nets past DR14 through their neighbours in the channels** (stress row, VDD +
+  100 mV; stress bench runs in the worktree on the first drawn top: over VDD 128 / 143 / 122 /
+  178 / 122 mV at tt / ss_cold / ff_hot / ss_rclow / ff_rchigh, against 117.5 / 104.6 / 102.7 /
+  107.9 / 107.4 with hand wire estimates in place of the top). Cause: one net a track, 0.4 um
+  apart, with complementary and related nets side by side (RSTR-RSTRB 7.27 fF, ABORT-RST
+  9.95 fF, PUOFF-QENB 6.23 fF, QOUT-PD 5.51 fF in the extraction), and long met4 drops of
+  different nets side by side: Q's and RSTB's into lq_holdoff 1.4 um apart (Q-RSTB 10.18 fF),
+  RLOW, RSTR, PUOFF and QENB rising 2.2 um apart through lq_driver (RLOW-RSTR 3.35 fF), the
+  level shifters' input pairs 1.3 um apart. Fix (layout/lq_channel.py): both channels re-planned
+  as slots with a VSS shield between every two signal tracks (joined on a met4 comb onto the
+  VSS trunk), related nets three or more slots apart, Q with an empty slot each side; drops moved
+  to the far ends of the leaves' port tracks, VSS lines in met4 hung from the shields between
+  the drops that still run side by side, the shifters' input pairs jogged 6 um apart; lq_control
+  and lq_oneshot 12 um higher, lq_holdoff 20.8 um higher. Extraction after: RSTR-RSTRB 3.10,
+  ABORT-RST 0.75, PUOFF-QENB 0.45, QOUT-PD none, RLOW-RSTR 0.17, Q-RSTB 4.29 fF (3.67 of it
+  between lq_holdoff's own Q and RSTB port tracks). Stress bench runs in the worktree after:
+  104.96 / 124.26 / 101.98 / 159.40 / 105.20 mV; every one of these worst devices is inside
+  lq_control or lq_holdoff (xctl_req, xhld_runb, xctl_qwd, xctl_qon, xctl_qwd). The worst
+  top-level net against the rails: RLOW 65.7 (tt), RLOW 70.4 (ss_cold), RSTB 66.5 (ff_hot),
+  RLOW 102.8 (ss_rclow), RSTB 64.4 mV (ff_rchigh). RLOW at ss_rclow is still over: its couplings
+  at the top are 0.9 fF in all now; the kick is the Miller coupling inside the leaves it drives
+  (RLOW-tdb 2.13 fF in lq_control's own extraction, RLOW-dbl 1.31 fF in lq_driver's), open.
+- **Q's drawn wiring** (quench figure at tt, 3.0 V, 3.30 ns with the hand estimate, 3.43 ns
+  with the first drawn top): Q in all 80.05 fF, 25.53 fF of it to ground; its largest
+  couplings to switching nets RSTB 10.18, PRE 3.83, RST 3.06, QEN 1.84 fF. Fix: Q in shielded slots with
+  an empty slot each side, its drops away from other nets' drops (RSTB enters lq_holdoff 21.6 um
+  from it, a VSS line between Q's and QEN's drops into lq_control), its rise through lq_control
+  at the west end of the control's Q track, the lowest signal slot of the upper channel. After:
+  82.57 fF in all, 41.97 fF to ground; RSTB 4.29, RST 1.16, QEN 0.98, PRE 0.93 fF. The quench
+  bench run in the worktree (tt, 3.0 V) gives 3.455 ns, 0.025 ns slower than the first drawn
+  top: the shields turn Q's coupling into load to ground and add 2.5 fF in all; still open. Its
+  length is set by the floor plan: lq_oneshot's ports lie 52 um under its top edge and
+  lq_holdoff's 38 um over its bottom edge, so Q's drops into them are 55.5 and 57.7 um of met4.
+- **RSTB shorted to VDD in the re-plan** (LVS: rstb's devices on port VDD): RSTB's rise into
+  lq_oneshot moved to its track's west end (x 0.15 of the oneshot) ran through the met4 pad of
+  the VDD stack on the oneshot's rail at x 0.8, a top-level shape the leaf's clear columns do not
+  show. Fix: the rise at x 1.95, 0.3 um clear of the pad, and a VSS line between it and ABORT's.
+- **Q's rise through lq_control at x 71.1 of the control** (m4.2, Magic's met4.2): 0.3 um
+  spacing to a met4 shape of the control was not met there. Fix: x 73.2.
