@@ -415,17 +415,17 @@ def draw_lq_channel(ly):
     cdown = {}                                # ports that go down to the lower channel
     # drops of related nets 3 um or more apart (RSTRB at its track's west end, RSTR at its east
     # end; QENB at its west end); Q at its track's east end, 5 um from QEN, a VSS line between
-    for n, lx in (("PD", 31.0), ("RLOW", None), ("PUOFF", 65.0), ("RSTRB", 79.15),
-                  ("RSTR", 82.2), ("QOUT", None), ("QENB", 102.3), ("QEN", 107.665),
-                  ("Q", 112.7)):
+    for n, lx in (("PD", 31.0), ("RLOW", 54.15), ("PUOFF", 65.0), ("RSTRB", 82.0),
+                  ("RSTR", 85.35), ("QOUT", None), ("QENB", 106.35), ("QEN", 111.715),
+                  ("Q", 116.75)):
         y = C.at(n)[1]
         x = C.at(n)[0] if lx is None else C.loc(lx, 0)[0]
         v3(c, x, y)
         cdown[n] = (x, y)
     # PRE: its track is boxed in by a cap's drops; up over the drop's end, east, then down
-    pa = (C.loc(66.25, 0)[0], C.at("PRE")[1])
+    pa = (C.loc(68.05, 0)[0], C.at("PRE")[1])
     v3(c, *pa)
-    pb = C.loc(70.0, 1.8)
+    pb = C.loc(71.8, 1.8)
     path(c, M4, [pa, (pa[0], pb[1]), pb], 360)
     cdown["PRE"] = pb
     cup = {}                                  # ports that go up to the upper channel
@@ -545,7 +545,7 @@ def draw_lq_channel(ly):
         vl(c, M4, xl, lsh[0], u(3.6))
     # VSS lines in met4 up from the top shield into lq_control between parallel drops: RSTRB's
     # and RSTR's, QEN's and Q's (under the control's port tracks, in its clear columns)
-    for lx in (80.65, 110.2):
+    for lx in (83.7, 114.3):
         xl = C.loc(lx, 0)[0]
         v3(c, xl, lsh[-1])
         vl(c, M4, xl, lsh[-1], C.loc(0, 0.4)[1])
@@ -622,7 +622,7 @@ def draw_lq_channel(ly):
     c.rect(M5, u(104.7), kv[1] - 800, kv[0] + 800, kv[1] + 800)
     # VSS: lq_control's rail
     cy_ = C.loc(0, -4.8)[1]
-    for lx in (1.0, 15.0, 25.0, 47.0, 60.0, 75.0, 88.7, 100.0, 115.0):
+    for lx in (1.0, 15.0, 25.0, 47.0, 60.0, 75.0, 88.7, 98.5, 115.0):
         x = C.loc(lx, 0)[0]
         via1_at(c, x, cy_)
         pstack(c, x, cy_, 1, nx=1, ny=1)

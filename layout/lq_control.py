@@ -12,18 +12,28 @@ adjacent columns at the right end, where Q, QENB and QEN are labelled; the 1.6 n
 wake reset's end right of them, beside its resistor. Left of the rows the bias-settle resistor
 (398 um) folded in sixteen legs and the 7 ns timer's (49 um) in two; the 19 um one stands
 upright right of the rows. The MIM caps stand by their columns above the pfets and under the
-nfets, each top plate down in met4 to its track. QENB runs on two tracks, one by each row,
-joined by one met2 link (see DEV). The 14 um HOLD pfet is drawn as four 3.5 um devices and the
-4 um Y pfet as two 2 um ones, in parallel (LVS merges them), so that the pfet row is 4 um high.
+nfets, each top plate down in met4 to its track. A net that both rows reach on the abort's path
+(TD, TDB, PREB, ABORTB, RSTRB, YB) and the fast path (QENB), and a few weakly held outputs
+(TWDB, QWDB, QWA, QON), run on two tracks, one by each row, joined by one met2 link (SPLIT): one
+crossing of the channel in place of one a device. The 14 um HOLD pfet is drawn as four 3.5 um
+devices and the 4 um Y pfet as two 2 um ones, in parallel (LVS merges them), so that the pfet row
+is 4 um high. Port labels stay where the channel's top is routed to them (PORT_X) but for PRE,
+RSTR, RSTRB, QOUT and QEN, 1.8-4.05 um right of their former x on the same tracks.
 
 DR14 (no 1.8 V device sees more than VDD + 100 mV) sets the order of the tracks and where a
 gate's pfet and nfet stand apart (COLS, TRACK_NETS). The channel's stress bench, run with this
 block's extraction in place of its schematic, read 211 mV at ss_rclow with every gate in one
 column and the tracks packed for span alone (ABORTB 0.21 V over VDD as Q rose: 3.5 fF between
-their drops); as drawn here, with the cell's present sizes, 117.5 / 104.6 / 102.7 / 107.9 / 107.4 mV
-at tt / ss_cold / ff_hot / ss_rclow / ff_rchigh (CI run of commit 9db926f), the worst at this
-block's devices (REQ against pr2 and TDB, TWD, QWD, PREB) but at ss_cold (lq_oneshot's TMX): over
-100 still (signoff/pending, stress; docs/failures.md).
+their drops), and 117.5 / 104.6 / 102.7 / 107.9 / 107.4 mV at tt / ss_cold / ff_hot / ss_rclow /
+ff_rchigh with one track a net (CI run of commit 9db926f). As drawn here: 88.8 / 97.4 / 96.5 /
+98.1 / 96.8 mV (stress bench runs in the worktree at 2026-12-25 14:52-15:09 UTC), the worst at
+this block's REQ (tt, as RSTRB rises in an abort) and RSTB (ss_cold, as RST falls in an abort),
+at lq_driver's PUOFF at ff_hot and ff_rchigh (here ABORTB, 90.9 / 90.3 mV) and lq_holdoff's a1 at
+ss_rclow (here SETB, 97.6 mV). The
+quench of a photon in the reset's fall: 3.76 / 3.68 ns at ss_cold / ss_rclow, 3.0 V (quench bench
+runs in the worktree at 2026-12-25 15:03 UTC; 4.10 / 4.04 ns with one track a net); the hold-off
+at code 0: +28.2 % at ss_cold, 70 C and -28.9 % at ff_hot, 0 C (holdoff bench runs at 14:55
+UTC). docs/failures.md holds the steps.
 """
 from channel import *  # noqa: F401,F403 (the device functions; run through channel.py)
 from lq_oneshot import rows_caps_rails, res_col, tracks_and_checks
@@ -37,8 +47,8 @@ DEV = {
     # 7 ns bound of the wake reset (TWD)
     "XMTAP": (P, 1, 0.25, "VDD", "TWA", "WRSTB"), "XMTAN": (N, 0.5, 0.15, "VSS", "TWA", "WRSTB"),
     "XMTD": (N, 1, 0.15, "VSS", "TWN", "WRSTB"),
-    "XMTCP": (P, 0.5, 0.25, "VDD", "TWDB", "TWN"), "XMTCN": (N, 0.5, 0.15, "VSS", "TWDB", "TWN"),
-    "XMTEP": (P, 0.5, 0.25, "VDD", "TWD", "TWDB"), "XMTEN": (N, 0.5, 0.15, "VSS", "TWD", "TWDB"),
+    "XMTCP": (P, 0.5, 0.25, "VDD", "TWDBP", "TWN"), "XMTCN": (N, 0.5, 0.15, "VSS", "TWDBN", "TWN"),
+    "XMTEP": (P, 0.5, 0.25, "VDD", "TWD", "TWDBP"), "XMTEN": (N, 0.5, 0.15, "VSS", "TWD", "TWDBN"),
     # bias-settle timer and its three inverters
     "XMSDP": (P, 1, 0.25, "VDD", "SDRV", "PD"), "XMSDN": (N, 1, 0.15, "VSS", "SDRV", "PD"),
     "XMSR": (N, 1, 0.15, "VSS", "SN", "PD"),
@@ -83,38 +93,38 @@ DEV = {
     "XMRRP3": (P, 1, 0.25, "VDD", "REQB", "PDB"), "XMRRN3": (N, 2, 0.15, "rr1", "REQB", "PDB"),
     "XMRQP": (P, 2, 0.25, "VDD", "REQ", "REQB"), "XMRQN": (N, 2, 0.15, "VSS", "REQ", "REQB"),
     # TD latch
-    "XMTIP1": (P, 1, 0.25, "VDD", "TDB", "REQ"), "XMTIN1": (N, 2, 0.15, "VSS", "ti1", "REQ"),
+    "XMTIP1": (P, 1, 0.25, "VDD", "TDBP", "REQ"), "XMTIN1": (N, 2, 0.15, "VSS", "ti1", "REQ"),
     "XMTIK": (P, 0.42, 0.25, "VDD", "ti1", "REQ"),
-    "XMTIP2": (P, 1, 0.25, "VDD", "ti2", "RLOW"), "XMTIN2": (N, 2, 0.15, "ti1", "TDB", "RLOW"),
-    "XMTIP3": (P, 1, 0.25, "ti2", "TDB", "TD"), "XMTIN3": (N, 1, 0.15, "ti1", "TDB", "TD"),
-    "XMTTP": (P, 3, 0.25, "VDD", "TD", "TDB"), "XMTTN": (N, 1, 0.15, "VSS", "TD", "TDB"),
+    "XMTIP2": (P, 1, 0.25, "VDD", "ti2", "RLOW"), "XMTIN2": (N, 2, 0.15, "ti1", "TDBN", "RLOW"),
+    "XMTIP3": (P, 1, 0.25, "ti2", "TDBP", "TDP"), "XMTIN3": (N, 1, 0.15, "ti1", "TDBN", "TDN"),
+    "XMTTP": (P, 3, 0.25, "VDD", "TDP", "TDBP"), "XMTTN": (N, 1, 0.15, "VSS", "TDN", "TDBN"),
     # PREB = NAND3(PUOFF, TDB, REQ), PRE
-    "XMPRP3": (P, 1, 0.25, "VDD", "PREB", "REQ"), "XMPRN3": (N, 1, 0.15, "VSS", "pr2", "REQ"),
-    "XMPRP2": (P, 1, 0.25, "VDD", "PREB", "TDB"), "XMPRN2": (N, 1, 0.15, "pr2", "pr1", "TDB"),
-    "XMPRP1": (P, 1, 0.25, "VDD", "PREB", "PUOFF"),
-    "XMPRN1": (N, 1, 0.15, "pr1", "PREB", "PUOFF"),
-    "XMPOP": (P, 2, 0.25, "VDD", "PRE", "PREB"), "XMPON": (N, 2, 0.15, "VSS", "PRE", "PREB"),
+    "XMPRP3": (P, 1, 0.25, "VDD", "PREBP", "REQ"), "XMPRN3": (N, 1, 0.15, "VSS", "pr2", "REQ"),
+    "XMPRP2": (P, 2, 0.25, "VDD", "PREBP", "TDBP"), "XMPRN2": (N, 1, 0.15, "pr2", "pr1", "TDBN"),
+    "XMPRP1": (P, 1, 0.25, "VDD", "PREBP", "PUOFF"),
+    "XMPRN1": (N, 1, 0.15, "pr1", "PREBN", "PUOFF"),
+    "XMPOP": (P, 2, 0.25, "VDD", "PRE", "PREBP"), "XMPON": (N, 2, 0.15, "VSS", "PRE", "PREBN"),
     # ABORTB = NAND(Q, TD), ABORT
-    "XMABK": (P, 0.42, 0.25, "VDD", "ab1", "TD"), "XMABN2": (N, 4, 0.15, "VSS", "ab1", "TD"),
-    "XMABP2": (P, 1, 0.25, "VDD", "ABORTB", "TD"),
-    "XMABP1": (P, 1, 0.25, "VDD", "ABORTB", "Q"), "XMABN1": (N, 2, 0.15, "ab1", "ABORTB", "Q"),
-    "XMAOP": (P, 3, 0.25, "VDD", "ABORT", "ABORTB"),
-    "XMAON": (N, 2, 0.15, "VSS", "ABORT", "ABORTB"),
+    "XMABK": (P, 0.42, 0.25, "VDD", "ab1", "TDP"), "XMABN2": (N, 4, 0.15, "VSS", "ab1", "TDN"),
+    "XMABP2": (P, 1, 0.25, "VDD", "ABORTBP", "TDP"),
+    "XMABP1": (P, 1, 0.25, "VDD", "ABORTBP", "Q"), "XMABN1": (N, 2, 0.15, "ab1", "ABORTBN", "Q"),
+    "XMAOP": (P, 3, 0.25, "VDD", "ABORT", "ABORTBP"),
+    "XMAON": (N, 2, 0.15, "VSS", "ABORT", "ABORTBN"),
     # RSTRB = NAND(REQ, ABORTB), RSTR
-    "XMRSK": (P, 2, 0.25, "VDD", "rs1", "ABORTB"), "XMRSN2": (N, 2, 0.15, "VSS", "rs1", "ABORTB"),
-    "XMRSP1": (P, 3, 0.15, "VDD", "RSTRB", "ABORTB"),
-    "XMRSP2": (P, 2, 0.15, "VDD", "RSTRB", "REQ"), "XMRSN1": (N, 2, 0.15, "rs1", "RSTRB", "REQ"),
-    "XMRSP": (P, 2, 0.25, "VDD", "RSTR", "RSTRB"), "XMRSN": (N, 2, 0.15, "VSS", "RSTR", "RSTRB"),
+    "XMRSK": (P, 2, 0.25, "VDD", "rs1", "ABORTBP"), "XMRSN2": (N, 2, 0.15, "VSS", "rs1", "ABORTBN"),
+    "XMRSP1": (P, 3, 0.15, "VDD", "RSTRBP", "ABORTBP"),
+    "XMRSP2": (P, 2, 0.15, "VDD", "RSTRBP", "REQ"), "XMRSN1": (N, 2, 0.15, "rs1", "RSTRBN", "REQ"),
+    "XMRSP": (P, 2, 0.25, "VDD", "RSTR", "RSTRBP"), "XMRSN": (N, 2, 0.15, "VSS", "RSTR", "RSTRBN"),
     # YB = AOI21 (RSTB and WRSTB, or TD), Y
-    "XMYP1": (P, 4, 0.25, "VDD", "ya2", "TD"), "XMYN3": (N, 3, 0.15, "VSS", "YB", "TD"),
-    "XMYP2": (P, 2, 0.25, "ya2", "YB", "RSTB"), "XMYN1": (N, 1, 0.15, "ya1", "YB", "RSTB"),
-    "XMYP3": (P, 1, 0.25, "ya2", "YB", "WRSTB"), "XMYN2": (N, 1, 0.15, "VSS", "ya1", "WRSTB"),
-    "XMYIP": (P, 3, 0.25, "VDD", "Y", "YB"), "XMYIN": (N, 2, 0.15, "VSS", "Y", "YB"),
+    "XMYP1": (P, 4, 0.25, "VDD", "ya2", "TDP"), "XMYN3": (N, 3, 0.15, "VSS", "YBN", "TDN"),
+    "XMYP2": (P, 2, 0.25, "ya2", "YBP", "RSTB"), "XMYN1": (N, 1, 0.15, "ya1", "YBN", "RSTB"),
+    "XMYP3": (P, 1, 0.25, "ya2", "YBP", "WRSTB"), "XMYN2": (N, 1, 0.15, "VSS", "ya1", "WRSTB"),
+    "XMYIP": (P, 3, 0.25, "VDD", "Y", "YBP"), "XMYIN": (N, 2, 0.15, "VSS", "Y", "YBN"),
     # QON = NAND3(Q, RSTB, WDONE), QOUT
-    "XMONP3": (P, 1, 0.25, "VDD", "QON", "WDONE"), "XMONN3": (N, 2, 0.15, "VSS", "on2", "WDONE"),
-    "XMONP2": (P, 1, 0.25, "VDD", "QON", "RSTB"), "XMONN2": (N, 2, 0.15, "on2", "on1", "RSTB"),
-    "XMONP1": (P, 1, 0.25, "VDD", "QON", "Q"), "XMONN1": (N, 2, 0.15, "on1", "QON", "Q"),
-    "XMOUP": (P, 4, 0.25, "VDD", "QOUT", "QON"), "XMOUN": (N, 2, 0.15, "VSS", "QOUT", "QON"),
+    "XMONP3": (P, 1, 0.25, "VDD", "QONP", "WDONE"), "XMONN3": (N, 2, 0.15, "VSS", "on2", "WDONE"),
+    "XMONP2": (P, 1, 0.25, "VDD", "QONP", "RSTB"), "XMONN2": (N, 2, 0.15, "on2", "on1", "RSTB"),
+    "XMONP1": (P, 1, 0.25, "VDD", "QONP", "Q"), "XMONN1": (N, 2, 0.15, "on1", "QONN", "Q"),
+    "XMOUP": (P, 4, 0.25, "VDD", "QOUT", "QONP"), "XMOUN": (N, 2, 0.15, "VSS", "QOUT", "QONN"),
     # the fast path: QENB = not ((Q and Y) or HOLD), QEN. XMQNP4 (14 um) as four, XMQNP2 (4 um)
     # as two devices in parallel. QENB is one net on two tracks: QENBN (its nfets' drains, QEN's
     # nfet gate) by the nfets and QENBP (its pfets' drains, QEN's pfet gate) by the pfets, joined
@@ -132,12 +142,12 @@ DEV = {
     "XMQIP": (P, 4, 0.15, "VDD", "QEN", "QENBP"), "XMQIN": (N, 2, 0.15, "VSS", "QEN", "QENBN"),
     # 1.6 ns timer of the wake reset's end (QWD)
     "XMQAP1": (P, 2, 0.25, "VDD", "qw1", "WRSTB"),
-    "XMQAN2": (N, 0.5, 0.15, "VSS", "QWA", "WRSTB"),
-    "XMQAP2": (P, 2, 0.25, "qw1", "QWA", "Q"), "XMQAN1": (N, 0.5, 0.15, "VSS", "QWA", "Q"),
-    "XMQBP": (P, 0.5, 0.25, "VDD", "QWAB", "QWA"), "XMQBN": (N, 0.5, 0.15, "VSS", "QWAB", "QWA"),
+    "XMQAN2": (N, 0.5, 0.15, "VSS", "QWAN", "WRSTB"),
+    "XMQAP2": (P, 2, 0.25, "qw1", "QWAP", "Q"), "XMQAN1": (N, 0.5, 0.15, "VSS", "QWAN", "Q"),
+    "XMQBP": (P, 0.5, 0.25, "VDD", "QWAB", "QWAP"), "XMQBN": (N, 0.5, 0.15, "VSS", "QWAB", "QWAN"),
     "XMQD": (N, 1, 0.15, "VSS", "QWN", "QWAB"),
-    "XMQCP": (P, 1, 0.25, "VDD", "QWDB", "QWN"), "XMQCN": (N, 0.5, 0.15, "VSS", "QWDB", "QWN"),
-    "XMQEP": (P, 0.5, 0.25, "VDD", "QWD", "QWDB"), "XMQEN": (N, 0.5, 0.15, "VSS", "QWD", "QWDB"),
+    "XMQCP": (P, 1, 0.25, "VDD", "QWDBP", "QWN"), "XMQCN": (N, 0.5, 0.15, "VSS", "QWDBN", "QWN"),
+    "XMQEP": (P, 0.5, 0.25, "VDD", "QWD", "QWDBP"), "XMQEN": (N, 0.5, 0.15, "VSS", "QWD", "QWDBN"),
 }
 # columns left to right: (pfet, nfet); each gate's devices in a line. A pfet stands over the
 # nfet of its gate where their drops stay short or apart; a gate whose input and output lie on
@@ -148,10 +158,12 @@ DEV = {
 # SP, an empty column, puts 1.2 um in place of 0.74 um between a drain drop and the next
 # column's gate drop where one net is slow and the other moves at each reset (WAKE / RST, TD /
 # REQ, PRE / TD, RSTR / TD, Y / WDONE, TWD / PD; two for ABORT / ABORTB), and gives QENB's link
-# and QEN's inverter room.
+# and QEN's inverter room. A net's name in place of a column: the empty column of that net's
+# link (SPLIT, below), placed within the net's devices and away from the long drops of its own
+# gate's other nets (RSTRB's with an SP before REQ's long gate drop of XMRSN1).
 SP = (None, None)
 COLS = [
-    ("XMTAP", "XMTAN"), (None, "XMTD"), ("XMTCP", "XMTCN"), ("XMTEP", "XMTEN"), SP,
+    ("XMTAP", "XMTAN"), (None, "XMTD"), ("XMTCP", "XMTCN"), "TWDB", ("XMTEP", "XMTEN"), SP,
     ("XMSDP", "XMSDN"), (None, "XMSR"), ("XMSFB", None), ("XMS1P", "XMS1N"), ("XMS2P", "XMS2N"),
     ("XMS3P", "XMS3N"), ("XMPBP", "XMPBN"),
     ("XMHAP1", None), (None, "XMHAN1"), ("XMHAP2", None), (None, "XMHAN2"), ("XMHIP", "XMHIN"),
@@ -162,24 +174,27 @@ COLS = [
     ("XMWKP", "XMWKN"), SP,
     ("XMRBP", None), (None, "XMRBN"), ("XMRRP1", "XMRRN1"), ("XMRRP2", "XMRRN2"),
     ("XMRRP3", "XMRRN3"), ("XMRQP", "XMRQN"),
-    ("XMTIK", None), ("XMTIP1", "XMTIN1"), ("XMTIP2", "XMTIN2"), ("XMTIP3", None),
-    (None, "XMTIN3"), ("XMTTP", None), (None, "XMTTN"), SP,
-    ("XMPRP3", "XMPRN3"), ("XMPRP2", "XMPRN2"), ("XMPRP1", None), (None, "XMPRN1"),
+    ("XMTIK", None), ("XMTIP1", "XMTIN1"), ("XMTIP2", "XMTIN2"), ("XMTIP3", None), "TDB",
+    (None, "XMTIN3"), ("XMTTP", None), (None, "XMTTN"), "TD", SP,
+    ("XMPRP3", "XMPRN3"), ("XMPRP2", "XMPRN2"), ("XMPRP1", None), (None, "XMPRN1"), "PREB",
     ("XMPOP", "XMPON"), SP,
-    ("XMABK", "XMABN2"), ("XMABP2", None), (None, "XMABN1"), ("XMABP1", None),
+    ("XMABK", "XMABN2"), ("XMABP2", None), (None, "XMABN1"), ("XMABP1", None), "ABORTB",
     ("XMAOP", None), (None, "XMAON"), SP, SP,
-    ("XMRSK", None), (None, "XMRSN2"), ("XMRSP1", None), ("XMRSP2", "XMRSN1"),
+    ("XMRSK", None), (None, "XMRSN2"), ("XMRSP1", None), "RSTRB", SP, ("XMRSP2", "XMRSN1"),
     ("XMRSP", "XMRSN"), SP,
-    ("XMYP1", "XMYN3"), ("XMYP2", "XMYN1"), ("XMYP3", "XMYN2"), ("XMYIP", "XMYIN"), SP,
+    ("XMYP1", "XMYN3"), ("XMYP2", "XMYN1"), ("XMYP3", "XMYN2"), "YB", ("XMYIP", "XMYIN"), SP,
     ("XMONP3", "XMONN3"), ("XMONP2", None), (None, "XMONN2"), (None, "XMONN1"),
-    ("XMONP1", None), ("XMOUP", "XMOUN"),
+    ("XMONP1", None), "QON", ("XMOUP", "XMOUN"),
     # the fast path in adjacent columns: the HOLD pfets, QENB's link (SP), the Y and Q devices,
     # QEN's inverter; then the 1.6 ns timer, whose first gate is Q's
     ("XMQNP4a", None), ("XMQNP4b", None), ("XMQNP4c", None), ("XMQNP4d", None), SP,
     ("XMQNP2a", "XMQNN4"), ("XMQNP2b", "XMQNN2"), ("XMQNP1", "XMQNN1"), ("XMQIP", "XMQIN"), SP,
-    ("XMQAP1", "XMQAN2"), (None, "XMQAN1"), ("XMQAP2", None), ("XMQBP", None), (None, "XMQBN"),
-    (None, "XMQD"), ("XMQCP", "XMQCN"), ("XMQEP", "XMQEN"),
+    ("XMQAP1", "XMQAN2"), (None, "XMQAN1"), ("XMQAP2", None), "QWA", ("XMQBP", None), (None, "XMQBN"),
+    (None, "XMQD"), ("XMQCP", "XMQCN"), "QWDB", ("XMQEP", "XMQEN"),
 ]
+# a net's name in COLS: the empty column of its link (SPLIT)
+LINK_COL = {col: k for k, col in enumerate(COLS) if isinstance(col, str)}
+COLS = [SP if isinstance(col, str) else col for col in COLS]
 COL = {d: k for k, col in enumerate(COLS) for d in col if d}
 # MIM caps: name, side um, top plate net, the device whose column it stands by, above the pfets
 # (True) or under the nfets; each row in the order of its columns. A cap above and one below
@@ -187,58 +202,76 @@ COL = {d: k for k, col in enumerate(COLS) for d in col if d}
 # meet: XCDD, by the WDONE latch, met XCTI's ti1 drop, so it stands right of XCPR).
 CAPS = [("XCHA", 3, "ha1", "XMHAP1", True), ("XCWR", 4, "WRST", "XMWRP3", True),
         ("XCED", 4, "ed1", "XMEDP1", True), ("XCDN", 4, "WDONEN", "XMDAP2", True),
-        ("XCTI", 3, "ti1", "XMTIP1", True), ("XCTD", 3, "TD", "XMTTP", True),
+        ("XCTI", 3, "ti1", "XMTIP1", True), ("XCTD", 3, "TDP", "XMTTP", True),
         ("XCAB", 3, "ab1", "XMABK", True), ("XCRS", 3, "rs1", "XMRSK", True),
-        ("XCYB", 3, "YB", "XMYP2", True), ("XCQB", 3, "QWAB", "XMQBP", True),
+        ("XCYB", 3, "YBP", "XMYP2", True), ("XCQB", 3, "QWAB", "XMQBP", True),
         ("XCTW", 9.15, "TWN", "XMTAP", False), ("XCS", 17.3, "SN", "XMSR", False),
         ("XCPB", 4, "PDB", "XMHAP2", False), ("XCEB", 4, "ENDB", "XMEDP2", False),
         ("XCPR", 3, "PRE", "XMPOP", False), ("XCDD", 3, "WDONE", "XMYP1", False),
         ("XCON", 4, "on2", "XMONP3", False), ("XCQW", 4.5, "QWN", "XMQD", False)]
+# SPLIT: a net whose pfets and nfets both reach it has a track by each row, NETP among the top
+# tracks (its pfets' drops) and NETN among the bottom ones (its nfets' drops), joined by one met2
+# link across the channel in its own empty column: one crossing of the 20 um channel in place of
+# one a device. Every net of the abort's path so (TDB, TD, PREB, ABORTB, RSTRB, YB; QENB before
+# them), and the weakly held timer and gate outputs whose long drops ran beside their own gate's
+# inputs (TWDB, QWDB, QWA, QON). The ports of a split net are labelled on the part by the nfets.
 # channel tracks, 0 next to the nfets (packed from the x spans that SPANS=1 prints, nets on one
 # track 0.7 um apart; None: a track left empty). Rules: where an nfet's drop and a pfet's drop of
 # two nets share x, the nfet's net is lower. The stack nodes of nfets alone at the bottom, of
 # pfets alone at the top. A gate's input and output at the two ends where the output moved past a
 # rail in the drawn block's stress bench, so that each device's gate or drain drop is short: Q at
-# the top, ABORTB, QON and QWA at the bottom; PUOFF / PREB, TDB / TD, SETB / HOLDB, RST / RSTB,
-# ABORTB / ABORT and rs1, QWA / QWAB. No slow net of high impedance (stack nodes, PDB, WDONE,
-# WAKE, TD, TWD, QWD, SN and the MIM caps' nets) and no fast net (Q, QEN, QENB, RSTR, RSTRB,
-# ABORT, ABORTB) on a track next to another kind's over more than 2.5 um (DR14); Q an empty
-# track on each side over its span; QENBN at the bottom, QENBP at the top.
+# the top, the outputs it drives at the bottom; SETB / HOLDB, RST / RSTB, ABORT and rs1, QWA /
+# QWAB. No slow net of high impedance (stack nodes, PDB, WDONE, WAKE, TD, TWD, QWD, SN and the MIM
+# caps' nets) and no fast net (Q, QEN, QENB, RSTR, RSTRB, ABORT, ABORTB) on a track next to
+# another kind's over more than 2.5 um (DR14); Q an empty track on each side over its span; QWD
+# between static PDB and an empty track (beside WDONE, 7 fF, WDONE's rise at the wake's end
+# kicked the weakly held QWD to VDD + 0.107 V at ff_hot). The split nets' parts by the rows apart
+# from their complements (TDN two tracks from TDBN, TDP four from TDBP).
 TRACK_NETS = [
-    ["QENBN", "ABORTB", "on2", "QWA", "PUOFF", "pr2", "ti1", "rr1", "ya1", "SDRV", "sb1",
+    ["QENBN", "ABORTBN", "on2", "QWAN", "PUOFF", "pr2", "ti1", "rr1", "ya1", "SDRV", "sb1",
      "SETB", "ENDB", "PRE", "RSTR", "QOUT"],  # 0
-    ["QON", "pr1", "TWDB", "sb2", "SETW", "WAKE", "RST", "RSTRB", "QEN", "QWDB", "RLOW"],  # 1
-    ["TDB", "ab1", "qe1", "on1", "SN", "WRST", "QWN"],  # 2
+    ["QONN", "pr1", "TWDBN", "sb2", "SETW", "WAKE", "RST", "RSTRBN", "QEN", "QWDBN", "RLOW"],  # 1
+    ["TDBN", "PREBN", "YBN", "ab1", "qe1", "on1", "SN", "WRST", "QWN"],  # 2
     ["TWD", "WDONEN", "Y"],  # 3
-    ["TWA"],  # 4
+    ["TWA", "TDN"],  # 4
     ["PD"],  # 5
     ["TWN", "HOLD"],  # 6
     None,  # 7
     ["WRSTB"],  # 8
     None,  # 9
     ["WDONE"],  # 10
-    ["QWD"],  # 11
-    ["PDB"],  # 12
-    ["REQB", "PREB"],  # 13
+    ["PDB"],  # 11
+    ["QWD"],  # 12
+    ["REQB"],  # 13
     ["RSTB", "HOLDB"],  # 14
     None,  # 15
     ["rs1", "ABORT"],  # 16
     None,  # 17
-    ["TD", "qw1", "QWAB", "ti2", "ha1", "wr1"],  # 18
+    ["qw1", "QWAB", "ti2", "ha1", "wr1"],  # 18
     ["wr2", "ed0"],  # 19
-    ["ed1"],  # 20
-    ["sw1", "da1", "db1", "rr2", "YB"],  # 21
-    ["ya2"],  # 22
+    ["ed1", "RSTRBP"],  # 20
+    ["sw1", "da1", "db1", "rr2", "PREBP", "YBP"],  # 21
+    ["TDBP", "ABORTBP", "ya2"],  # 22
     None,  # 23
     ["Q"],  # 24
     None,  # 25
-    ["qe3"],  # 26
+    ["TDP", "qe3"],  # 26
     None,  # 27
-    ["QENBP", "REQ"],  # 28
+    ["QENBP", "REQ", "TWDBP", "QONP", "QWAP", "QWDBP"],  # 28
 ]
 TRACK = {n: k for k, nets in enumerate(TRACK_NETS) if nets for n in nets}
-PORTS = ["Q", "RST", "PD", "PUOFF", "RLOW", "QEN", "RSTR", "RSTRB", "QOUT", "WAKE",
-         "ABORT", "PRE"]
+# XMTAP's WRSTB gate drop 1 um left of its source stripe, away from its TWA drain drop: 0.54 um
+# apart, side by side over 15 um (2.5 fF; 1.7 fF so), WRSTB's fall at the wake reset's start drew
+# the weakly held TWA to -0.100 V (stress bench, ss_rclow)
+GATE_LEFT = {"XMTAP": 1000}
+# port -> its track's net (QENB and RSTRB: the part by the nfets)
+PORTS = {"Q": "Q", "RST": "RST", "PD": "PD", "PUOFF": "PUOFF", "RLOW": "RLOW", "QEN": "QEN",
+         "QENB": "QENBN", "RSTR": "RSTR", "RSTRB": "RSTRBN", "QOUT": "QOUT", "WAKE": "WAKE",
+         "ABORT": "ABORT", "PRE": "PRE"}
+# labels kept at the x they had before the tracks were split (the channel's top is routed to
+# them), each on its own track; the others at their track's right end
+PORT_X = {"Q": 112700, "RST": 44655, "PD": 39185, "PUOFF": 65210, "RLOW": 53720, "QENB": 107625,
+          "WAKE": 41355, "ABORT": 74575, "VSS": 59875, "VDD": 59450}
 # XRS (398 um) in sixteen legs and XRTW (49 um) in two, 1.2 um apart, so that neither stands
 # taller than the caps above the rows. Magic extracts each bend as its pitch (lq_bias), so the
 # legs are (398 - 15 x 1.2) / 16 = 23.75 um and (49 - 1.2) / 2 = 23.9 um.
@@ -260,8 +293,9 @@ def serp(c, x, leg, n, lo, hi, ty, pins):
 def draw_lq_control(ly):
     c = Cell(ly, "lq_control")
     caps = [(n, w, net, COL[d], up) for (n, w, net, d, up) in CAPS]
-    placed, drops, xend, ty, colx, pins, vss, vdd, ybot = rows_caps_rails(c, DEV, COLS, TRACK, caps)
-    res_col(c, [("XRQW", 0.35, 19, "QWA", "QWN")], xend + 1500, ty, pins)
+    placed, drops, xend, ty, colx, pins, vss, vdd, ybot = rows_caps_rails(c, DEV, COLS, TRACK, caps,
+                                                                              gate_left=GATE_LEFT)
+    res_col(c, [("XRQW", 0.35, 19, "QWAN", "QWN")], xend + 1500, ty, pins)
     for (name, x, leg, n, lo, hi) in SERP:
         serp(c, x, leg, n, lo, hi, ty, pins)
     # QENB: its nfets' drains and QEN's nfet gate on a track by the nfets (QENBN), its pfets'
@@ -272,10 +306,23 @@ def draw_lq_control(ly):
         via2_pin(c, xl, ty[net])
         pins.append((net, xl))
     c.rect(M2, xl - 130, ty["QENBN"], xl + 130, ty["QENBP"])
+    # SPLIT: each net on two tracks joined by one met2 link in its empty column
+    for net, k in LINK_COL.items():
+        x, yn, yp = colx[k], ty[net + "N"], ty[net + "P"]
+        for y in (yn, yp):
+            via2_pin(c, x, y)
+        pins.append((net + "P", x))
+        c.rect(M2, x - 130, yn, x + 130, yp)
+        drops.append((net + "N", x, yn, yp))
     span = tracks_and_checks(c, drops, pins, ty)
-    for net in PORTS:
-        c.label(M3, span[net][1], ty[net], net)
-    c.label(M3, span["QENBN"][1], ty["QENBN"], "QENB")
-    c.label(M1, (vss[0] + vss[2]) // 2, (vss[1] + vss[3]) // 2, "VSS")
-    c.label(M1, (vdd[0] + vdd[2]) // 2, (vdd[1] + vdd[3]) // 2, "VDD")
+    for port, net in PORTS.items():
+        x = PORT_X.get(port, span[net][1])
+        if not span[net][0] - 100 <= x <= span[net][1] + 100:
+            sys.exit("lq_control.py: port %s at x %d is off its track" % (port, x))
+        c.label(M3, x, ty[net], port)
+    for rail, name in ((vss, "VSS"), (vdd, "VDD")):
+        x = PORT_X[name]
+        if not rail[0] + 100 <= x <= rail[2] - 100:
+            sys.exit("lq_control.py: port %s at x %d is off its rail" % (name, x))
+        c.label(M1, x, (rail[1] + rail[3]) // 2, name)
     return c

@@ -468,6 +468,37 @@ schematic.
   ns at ss_rclow). Not met: the tracks of those nets are to be re-planned.
 - **Code 0's hold-off +29.9 % at ss_cold, 70 C after those sizes** (holdoff bench; -28.1 % at
   ff_hot, 0 C): code 0's cap 5.19 -> 5.11 um: +28.8 / -28.8 %.
+- **quench_delay 4.10 ns at ss_cold: the abort's path waited on the drawn tracks, not on Y**
+  (quench bench's deck cut to one cycle, photon B 4.45 ns after RST rose, every node saved;
+  ss_cold, 3.0 V). From RLOW: TDB 0.18 ns, PREB 0.53 ns, PRE 0.22 ns; from Q: ABORTB 0.15 ns,
+  RSTRB 0.22 ns (0.09 / 0.22 / 0.11 / 0.08 / 0.14 ns on the schematic). Y was up 0.35 ns before Q
+  and TD 0.8 ns before it: the photon waits for the preset's end (PREB, PRE) and for the abort
+  (ABORTB, RSTRB). Cause: each pfet and each nfet of those gates reached its net across the 20 um
+  channel (met2 drops: ABORTB 106 um, TD 94 um, TDB 87 um, RSTRB 64 um). Fix: TD, TDB, PREB,
+  ABORTB, RSTRB and YB each on two tracks, one by each row, joined by one met2 link (as QENB);
+  extracted wiring TD 24.8 -> 20.4 fF, TDB 19.1 -> 13.0, PREB 12.7 -> 9.4, ABORTB 18.1 -> 11.5,
+  RSTRB 15.2 -> 9.4, YB 16.6 -> 13.1 (each the sum of the net's wiring capacitances): that cycle
+  4.07 -> 3.88 ns. TDB to PREB was still 0.43 ns: PREB's TDB pfet 2 um: 3.73 ns. PRE's nfet 3 um
+  gained 0.005 ns more: not taken.
+- **DR14 after that split: TWD 107.5 mV over VDD at ss_rclow, QWD 106.6 mV at ff_hot** (stress
+  bench; tt 96.9, ss_cold 99.4 mV). TWD, high after the 7 ns bound, rose as TWDB rose (TWDB's
+  long gate drop beside TWD's drain drop, 2.0 fF); QWD, high at the wake's end, rose with WDONE on
+  the next track (7.0 fF). Fix: TWDB and QWDB split, QWD's track between static PDB and an empty
+  one (QWD-WDONE 2.6 fF): 96.6 / 100.0 / 96.5 / 100.3 / 96.7 mV at tt / ss_cold / ff_hot /
+  ss_rclow / ff_rchigh, now TWA at the wake reset's start (WRSTB falling; XMTAP's WRSTB gate drop
+  beside TWA's drain drop, 2.5 fF). TWA on a top track was tried: its nfet drop then ran beside
+  the same WRSTB drop (2.8 fF), dropped; XMTAP's gate drop 1 um left of its source stripe instead
+  (1.7 fF): 98.9 / 98.5 mV at ss_cold / ss_rclow, the worst QWA as Q falls in the wake reset
+  (Q-QWA 1.55 fF) and on1 with QON as RSTB falls with Q high (QON-RSTB 2.1 fF, QON's three long
+  pfet drops beside RSTB's gate drop). Fix: QWA and QON split (1.19 and 0.28 fF).
+  Result (runs in the worktree, 2026-12-25 14:52-15:19 UTC, on one extraction): quench of a photon
+  in the reset's fall 3.76 / 3.68 ns at ss_cold / ss_rclow, 3.0 V (quench bench; was 4.10 / 4.04);
+  DR14 88.8 / 97.4 / 96.5 / 98.1 / 96.8 mV at tt / ss_cold / ff_hot / ss_rclow / ff_rchigh
+  (stress bench; this block's worst REQ at tt and RSTB at ss_cold, as an abort ends the reset);
+  hold-off at code 0 +28.2 % at ss_cold, 70 C and -28.9 % at ff_hot, 0 C (holdoff bench);
+  control_qen_delay 0.150 ns at ss_cold, as before. The added link columns moved the labels of
+  PRE, RSTR, RSTRB, QOUT and QEN 1.8-4.05 um right on their tracks (the others stay, PORT_X) and
+  the block's right edge 4.95 um (8808 um2 in place of 8526).
 - **CI still over 45 minutes (4027-4210 s)**: the spec stage is CPU-bound (22,216 s of simulation
   on 8 cores in the CI run of 9db926f: 100 holdoff runs 9,485 s, 10 quench runs 8,034 s, the
   longest 1,048 s at ss_cold, 3.6 V; 50 retrigger runs 2,842 s), and the planted faults run side
