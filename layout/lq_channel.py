@@ -30,27 +30,59 @@ Floor plan (x to the right, y up; leaf origins in um):
     trunk. Related nets (RSTR/RSTRB, QEN/QENB, PUOFF/RLOW, RST/ABORT/RSTB) are three or more
     slots apart; Q has an empty slot on each side, between it and its shields. Every vertical is
     met4. Drops of different nets are moved apart along the leaves' port tracks (RSTR's and
-    RSTRB's 3 um, QEN's and QENB's 5.4 um, Q's and RSTB's into lq_holdoff 21.6 um), with a VSS
-    line in met4, hung from a channel's shield, between those that still run side by side:
-    RSTR's and RSTRB's and Q's and QEN's into lq_control, RSTB's and ABORT's into lq_oneshot,
-    and between the four driver inputs (RLOW, RSTR, PUOFF, QENB), which rise 2 - 3.2 um apart
-    through the driver. Each level shifter's input pair (1.3 um apart on the gate bars)
+    RSTRB's 3 um, QEN's and QENB's 5.4 um, Q's and RSTB's into lq_holdoff 6.9 um, the oneshot's
+    rises 7 um or more), with a VSS line in met4, hung from a channel's shield, between those
+    that still run side by side: RSTR's and RSTRB's and Q's and QEN's into lq_control, and
+    between the four driver inputs (RLOW, RSTR, PUOFF, QENB), which rise 2 - 3.2 um apart
+    through the driver. WAKE's and PD's drops from lq_holdoff to the middle channel still run
+    1.4 um apart, without a VSS line between them, for 110 um. Each level shifter's input pair (1.3 um apart on the gate bars)
     jogs apart in met4, 6 um, over the shifter before it rises.
   - lower channel (y 40.2 - 61.0, 27 slots): between the bottom row and lq_control at
     (-10, 88); the control's QEN, QENB and Q stand over XLSQ and towards the comparator; its
     level-down inputs (RLOW, PUOFF) and RSTR reach the driver's left end. Bottom to top: VREF,
     VBN, RSTR, RLOW, QENB, PD, RSTRB, PUOFF, QEN, QOUT, PRE, Q (next to the control).
-  - lq_oneshot at (-85, 66), left of the control, and lq_holdoff, the large RC array, at
-    (-67.8, 144.4) on top, farthest from the anode. The upper channel (y 122.4 - 140.0, 23 slots)
-    carries their nets and SEL0/SEL1 to the right edge. Bottom to top: Q (two of its three drops
-    come from below), RST, PDW, ABORT, TRIP, RSTB, WAKE, PD, SEL0, SEL1. RSTB enters lq_holdoff
-    at its track's west end, 21.6 um from Q's drop (the two ports' tracks are 0.7 um apart).
+  - lq_oneshot over lq_control, at (56.25, 144.4), mirrored in x, and lq_holdoff, the large RC
+    array, over it at (-8, 201.2), farthest from the anode. The reset's loop (TRIP -> RST ->
+    lq_control -> RSTR, and the abort: ABORT -> RST) is short this way: the oneshot's RST and
+    ABORT ports stand over the control's (RST's drops in one line at x 34.5, ABORT's 11 um
+    apart), its TRIP, PDW, RSTB and Q under the holdoff's (2.4, 16.8, 3.8 and 13.2 um apart
+    along the upper channel). With lq_oneshot left of the control (the former plan) ABORT, RST,
+    RSTB, PDW, TRIP and Q's branch ran 100 - 220 um each and the abort crossed the floor plan
+    twice.
+  - the middle channel (y 122.4 - 128.8, 9 slots), between lq_control and lq_oneshot: RST,
+    WAKE, PD, ABORT (bottom to top; RST and ABORT four slots apart). RST and ABORT go down
+    from the oneshot between its bottom caps (local x 21.75 and 6.15); WAKE and PD come down
+    from the holdoff right of the oneshot, where lq_control's Q rises (control x 84.3) past the
+    middle channel to the upper one.
+  - the upper channel (y 185.6 - 196.8, 15 slots), under lq_holdoff: Q (with an empty slot on
+    each side), PDW, TRIP, RSTB, SEL0, SEL1 (to the right edge). The oneshot's upright timer
+    resistor (XRT, 55 um over the oneshot's origin) sets the holdoff's height: the holdoff's
+    bottom edge is 1.2 um over its top, and the upper channel right under the holdoff keeps the
+    SEL drops short; the oneshot's rises cross the empty 24 um between its top caps and the
+    channel, 7 um or more apart. In lq_holdoff Q drops at local x 51.6, RSTB at 58.5 and PDW at
+    70.3, clear of the VSS stacks on its rail at local x 55, 62 and 69.
   - no top-level line crosses a leaf's MIM cap; via2/via3 pads stay 1.2 um from the caps' bottom
-    plates.
-  - power: a VSS trunk (met5, 2.8 um) and a VDD trunk (met4, 2.2 um) side by side between
-    lq_oneshot and lq_control, down to the bottom edge, where VSS and VDD are labelled; met5
-    straps over each leaf's rails with via stacks onto them (the oneshot's and the holdoff's VDD
-    cross under the VSS trunk in met4). The driver's VSS and VDDH rails (its 10 mA peak): met5
+    plates, and met3 1.2 um from them (the middle channel's top shield under the oneshot's
+    bottom caps).
+  - power: a VSS trunk (met5, 2.8 um) and a VDD trunk (met4, 2.2 um) side by side left of
+    lq_control, lq_oneshot and lq_holdoff, down to the bottom edge, where VSS and VDD are
+    labelled; met5 straps over each leaf's rails with via stacks onto them (the oneshot's VDD
+    strap in met5 ends on a via4 onto the VDD trunk); lq_holdoff's, which now stands right of
+    the trunks with its MIM caps at its left end, run under its bottom edge (VSS in met5, VDD
+    in met4 beneath it) and rise onto its rails right of the caps.
+
+Extraction of this drawing (signoff extract), each net's capacitance in all, with the former plan
+(91f53b6) before it: ABORT 52.6 -> 24.7, RST 41.2 -> 18.4, RSTB 57.1 -> 40.6, PDW 53.7 -> 36.7,
+TRIP 23.6 -> 13.2, Q 82.4 -> 75.9 fF; WAKE 34.7 -> 51.6 and PD 99.4 -> 117.2 fF (their drops from
+lq_holdoff are longer, side by side), SEL0 / SEL1 32.8 / 31.2 -> 21.2 / 19.5 fF. Bench runs in the
+worktree (2026-12-25 15:27-15:30 UTC, one thread each): the hold-off at code 0 +32.0 % at
+ss_cold, 70 C (holdoff 24.17 ns, fixed part 9.49 ns, sweep 24.24 - 26.40 ns; limit 30: still
+over) and -27.3 % at ff_hot, 0 C (holdoff 14.95 ns, fixed part 4.65 ns, sweep 14.55 - 15.57 ns);
+stress 83.1 / 97.0 / 93.0 / 99.4 / 93.0 mV at tt / ss_cold / ff_hot / ss_rclow / ff_rchigh, each
+worst at a net inside a leaf (lq_control's REQ, SETW, SB2; lq_holdoff's D1), no top-level 1.8 V
+net more than 78.5 mV past a rail (RSTB at ff_hot). The quench at ss_cold, 3.0 V: 3.98 ns
+(limit 4; the worst a photon in the reset's fall, 2.49 ns for the first; quench bench run in the
+worktree, 15:27-15:45 UTC; the 2 ns row quench_delay_2ns is missed). The driver's VSS and VDDH rails (its 10 mA peak): met5
     straps 2.6 and 2 um wide on stacks every 6 - 16 um (2 x 2 via2 and via3, one via4) onto the
     driver's met2 rails; the reset's VSS bar by a met5 column 2 um wide; VDDH down to the bottom
     edge in met4 2 um wide.
@@ -72,11 +104,17 @@ PITCH = 800             # channel slot pitch: a signal track or a VSS shield in 
 S = "S"                 # a VSS shield slot in a channel (None: an empty slot)
 XCOMB = -42.8           # the shields' met4 comb on the VSS trunk (um)
 # the channels' slots (bottom to top) and what they set: each signal between two shields
-NLO, NUP = 27, 23
+NLO, NMID, NUP = 27, 9, 15
 Y_LO = 40.2                              # the lower channel's lowest slot
-Y_CTL = Y_LO + (NLO - 1) * 0.8 + 2.86    # lq_control's and lq_oneshot's bottom edge
-Y_UP = Y_CTL + 57.08 + 1.46              # the upper channel's lowest slot (over both)
-Y_HLD = Y_UP + (NUP - 1) * 0.8 + 3.76    # lq_holdoff's bottom edge
+Y_CTL = Y_LO + (NLO - 1) * 0.8 + 2.86    # lq_control's bottom edge
+Y_MID = Y_CTL + 57.08 + 1.46             # the middle channel's lowest slot (over lq_control)
+Y_OSH = Y_MID + (NMID - 1) * 0.8 + 15.6  # lq_oneshot's origin: its bottom edge (13.99 under its
+#                                          origin, a MIM cap's plate) 1.41 um over the middle
+#                                          channel's top shield (capm.2b, capm.11)
+Y_UP = Y_OSH + 41.2                      # the upper channel's lowest slot
+Y_HLD = Y_UP + (NUP - 1) * 0.8 + 3.76    # lq_holdoff's bottom edge: 1.2 um over the top of the
+#                                          oneshot's upright timer resistor (XRT, 54.94 um)
+X_OSH, X_HLD = 56.25, -8.0               # lq_oneshot's origin x (mirrored in x), lq_holdoff's
 
 
 def u(v):
@@ -87,10 +125,10 @@ def u(v):
 class Block:
     """A placed leaf: its port labels (read from the drawn cell) in the top cell's nm."""
 
-    def __init__(self, top, cell, x, y, mirror=False):
+    def __init__(self, top, cell, x, y, mirror=False, rot=0):
         self.cell = cell
-        self.t = db.Trans(0, mirror, u(x), u(y))
-        top.place(cell, u(x), u(y), 0, mirror)
+        self.t = db.Trans(rot, mirror, u(x), u(y))
+        top.place(cell, u(x), u(y), rot, mirror)
         self.ports = {}
         for lay in (M1, M2, M3):
             for s in cell.c.shapes(cell.ly.layer(*LABEL[lay])).each():
@@ -281,8 +319,10 @@ def draw_lq_channel(ly):
     LQ = Block(c, ls, 53.1, 21.0)             # XLSQ: IN = QEN, INB = QENB, OUTB = QENB_H
     K = Block(c, cmp_, 111.35, 14.0)
     C = Block(c, ctl, -10.0, Y_CTL + 24.14)    # its bottom edge 24.14 under its origin
-    O = Block(c, osh, -85.0, Y_CTL + 2.14)     # its bottom edge 13.99 under its origin
-    H = Block(c, hld, -67.8, Y_HLD + 0.64)
+    # lq_oneshot mirrored in x (rotated 180 degrees after a mirror at the x axis): its RST and
+    # ABORT ports then stand over lq_control's, its TRIP, Q, PDW and RSTB under lq_holdoff's
+    O = Block(c, osh, X_OSH, Y_OSH, mirror=True, rot=2)
+    H = Block(c, hld, X_HLD, Y_HLD + 0.64)
 
     XR = u(146.0)                             # right edge: signal ports
     YB = u(-14.5)                             # bottom edge: ANODE and the supplies
@@ -428,8 +468,9 @@ def draw_lq_channel(ly):
     pb = C.loc(71.8, 1.8)
     path(c, M4, [pa, (pa[0], pb[1]), pb], 360)
     cdown["PRE"] = pb
-    cup = {}                                  # ports that go up to the upper channel
-    for n, lx in (("PD", 28.0), ("RST", 44.5), ("ABORT", 49.0), ("Q", 73.2)):
+    cup = {}                                  # ports that go up to the middle channel (Q: up
+    #                                           past it, right of lq_oneshot, to the upper one)
+    for n, lx in (("PD", 28.0), ("RST", 44.5), ("ABORT", 49.0), ("Q", 84.3)):
         y = C.at(n)[1]
         x = C.loc(lx, 0)[0]
         v3(c, x, y)
@@ -440,20 +481,24 @@ def draw_lq_channel(ly):
     path(c, M4, [wa, (wa[0], wb[1]), wb])
     cup["WAKE"] = wb
 
-    # ---- lq_oneshot's ports (all go up, between its top caps) -----------------------------------
+    # ---- lq_oneshot's ports: RST and ABORT go down to the middle channel (between its bottom
+    # caps), TRIP, PDW, RSTB and Q up to the upper channel (between its top caps) -----------------
+    odn = {}
+    ab = O.at("ABORT")                        # straight down: no cap plate at local x 0.25-8.04
+    v3(c, *ab)
+    odn["ABORT"] = ab
+    rx, ry = O.loc(21.75, 0)[0], O.at("RST")[1]   # down right of the plate at local x 21.48
+    v3(c, rx, ry)
+    odn["RST"] = (rx, ry)
     oup = {}
-    ox, oy = O.loc(1.95, 0)[0], O.at("RSTB")[1]   # 2.35 um west of ABORT, a VSS line between
+    ox, oy = O.loc(1.95, 0)[0], O.at("RSTB")[1]
     v3(c, ox, oy)
     oup["RSTB"] = (ox, oy)
-    ab = O.at("ABORT")
-    v3(c, *ab)
-    ab2 = O.loc(4.3, 0)[0], ab[1]
-    path(c, M4, [ab, ab2])
-    oup["ABORT"] = ab2
-    # PDW: its track is boxed in by a drop; a met3 extension west, then up and east over the drop
+    # PDW: its track is boxed in by a drop; a met3 extension west (in the leaf), then up and
+    # east over the drop
     pw = O.at("PDW")
     pwt = O.track("PDW")
-    c.rect(M3, O.loc(8.6, 0)[0], pwt[1], pwt[0] + 100, pwt[3])
+    c.rect(M3, O.loc(8.6, 0)[0], pwt[1], O.loc(9.5, 0)[0], pwt[3])
     pw1 = O.loc(8.9, 0)[0], pw[1]
     v3(c, *pw1)
     pw2 = O.loc(10.7, 3.4)
@@ -462,9 +507,6 @@ def draw_lq_channel(ly):
     tr = O.at("TRIP")
     v3(c, *tr)
     oup["TRIP"] = tr
-    rx, ry = O.loc(21.4, 0)[0], O.at("RST")[1]
-    v3(c, rx, ry)
-    oup["RST"] = (rx, ry)
     qa = O.loc(24.2, 0)[0], O.at("Q")[1]
     v3(c, *qa)
     qb = O.loc(25.8, 0)[0], qa[1]
@@ -473,18 +515,14 @@ def draw_lq_channel(ly):
 
     # ---- lq_holdoff's ports (all go down) -------------------------------------------------------
     hdn = {}
-    for n, lx in (("TRIP", None), ("Q", None), ("RSTB", None), ("WAKE", None), ("PD", None),
-                  ("PDW", 90.0), ("SEL1", None), ("SEL0", None)):
+    # TRIP, WAKE, PD, SEL0 and SEL1 at their tracks' east ends; Q at its track's west end, RSTB
+    # and PDW over the oneshot's rises (the row under the tracks has no met4 right of local
+    # x 52.5) and between the VSS stacks at local x 55, 62 and 69: RSTB's drop 6.9 um from Q's
+    # and 11.8 um from PDW's
+    for n, lx in (("TRIP", None), ("Q", 51.6), ("RSTB", 58.5), ("WAKE", None), ("PD", None),
+                  ("PDW", 70.3), ("SEL1", None), ("SEL0", None)):
         y = H.at(n)[1]
-        x = H.at(n)[0] if lx is None else H.loc(lx, 0)[0]
-        if n == "SEL1":
-            x = H.track(n)[2] - 400
-        if n == "SEL0":
-            x = H.track(n)[2] - 400
-        if n in ("Q", "PD", "WAKE", "TRIP"):
-            x = H.track(n)[2] - 400
-        if n == "RSTB":                       # at its track's west end: 21.6 um from Q's drop
-            x = H.track(n)[0] + 400
+        x = H.track(n)[2] - 400 if lx is None else H.loc(lx, 0)[0]
         v3(c, x, y)
         hdn[n] = (x, y)
 
@@ -508,7 +546,10 @@ def draw_lq_channel(ly):
                 continue
             net, pts = slot
             px = [p[0] for p in pts]
-            hl(c, M3, min(px), max(px), yt)
+            x0, x1 = min(px), max(px)
+            if x1 - x0 < 400:                 # a drop straight through: a track 0.8 um long
+                x0, x1 = (x0 + x1) // 2 - 200, (x0 + x1) // 2 + 200   # (met3 area)
+            hl(c, M3, x0, x1, yt)
             for (x, y) in pts:
                 if y is None:
                     continue
@@ -549,41 +590,44 @@ def draw_lq_channel(ly):
         xl = C.loc(lx, 0)[0]
         v3(c, xl, lsh[-1])
         vl(c, M4, xl, lsh[-1], C.loc(0, 0.4)[1])
-    # upper channel: the same rule; RST, ABORT and RSTB apart; Q in the lowest signal slot (two
-    # of its three drops come from below) with an empty slot on each side; SEL0 and SEL1, from
+    # middle channel, between lq_control and lq_oneshot: the abort's loop (RST, ABORT, four
+    # slots apart) and the holdoff's WAKE and PD, which come down right of the oneshot
+    middle = [
+        S, ("RST", [odn["RST"], cup["RST"]]),
+        S, ("WAKE", [hdn["WAKE"], cup["WAKE"]]),
+        S, ("PD", [hdn["PD"], cup["PD"]]),
+        S, ("ABORT", [odn["ABORT"], cup["ABORT"]]),
+        S,
+    ]
+    assert len(middle) == NMID
+    channel(middle, u(Y_MID))
+    # upper channel, between lq_oneshot and lq_holdoff: Q in the lowest signal slot (its drop
+    # from lq_control comes from below) with an empty slot on each side; SEL0 and SEL1, from
     # lq_holdoff to the right edge, on top.
     upper = [
         S, None, ("Q", [oup["Q"], hdn["Q"], cup["Q"]]), None,
-        S, ("RST", [oup["RST"], cup["RST"]]),
         S, ("PDW", [oup["PDW"], hdn["PDW"]]),
-        S, ("ABORT", [oup["ABORT"], cup["ABORT"]]),
         S, ("TRIP", [oup["TRIP"], hdn["TRIP"]]),
         S, ("RSTB", [oup["RSTB"], hdn["RSTB"]]),
-        S, ("WAKE", [hdn["WAKE"], cup["WAKE"]]),
-        S, ("PD", [hdn["PD"], cup["PD"]]),
         S, ("SEL0", [hdn["SEL0"], (XR, None)]),
         S, ("SEL1", [hdn["SEL1"], (XR, None)]),
         S,
     ]
     assert len(upper) == NUP
     up, ush = channel(upper, u(Y_UP))
-    # a VSS line in met4 down from the lowest shield into lq_oneshot between RSTB's and ABORT's
-    # rises (the oneshot's VDD stack at x 0.8 leaves no room for them further apart)
-    xl = O.loc(3.1, 0)[0]
-    v3(c, xl, ush[0])
-    vl(c, M4, xl, ush[0], O.loc(0, 6.0)[1])
     for net in ("PD", "QOUT", "VREF", "VBN"):
         c.label(M3, XR - 200, lo[net], net)
     for net in ("SEL1", "SEL0"):
         c.label(M3, XR - 200, up[net], net)
 
     # ---- power ----------------------------------------------------------------------------------
-    # trunks between lq_oneshot and lq_control, down to the bottom edge
+    # trunks left of lq_control, lq_oneshot and lq_holdoff, from the straps under lq_holdoff
+    # down to the bottom edge
     xs0, xs1 = u(-44.2), u(-41.4)              # VSS, met5
     xd0, xd1 = u(-40.4), u(-38.2)              # VDD, met4
-    ytop = u(Y_HLD + 1.64)
-    c.rect(M5, xs0, YB, xs1, ytop)
-    c.rect(M4, xd0, YB, xd1, u(Y_HLD + 1.34))
+    ysh = u(Y_HLD - 1.8)                       # the holdoff's straps, 1 um under its bottom edge
+    c.rect(M5, xs0, YB, xs1, ysh + 800)
+    c.rect(M4, xd0, YB, xd1, ysh + 500)
     v4(c, (xs0 + xs1) // 2, YB + 800)
     c.label(M4, (xs0 + xs1) // 2, YB + 800, "VSS")
     c.label(M4, (xd0 + xd1) // 2, YB + 800, "VDD")
@@ -627,20 +671,22 @@ def draw_lq_channel(ly):
         via1_at(c, x, cy_)
         pstack(c, x, cy_, 1, nx=1, ny=1)
     c.rect(M5, xs0, cy_ - 800, C.loc(115.8, 0)[0], cy_ + 800)
-    # VSS: lq_oneshot's rail
+    # VSS: lq_oneshot's rail, a met5 strap west to the trunk
     oy_ = O.loc(0, -2.8)[1]
     for lx in (2.0, 15.0, 24.0, 32.0):
         x = O.loc(lx, 0)[0]
         via1_at(c, x, oy_)
         pstack(c, x, oy_, 1, nx=1, ny=1)
-    c.rect(M5, O.loc(1.2, 0)[0], oy_ - 800, xs1, oy_ + 800)
-    # VSS: lq_holdoff's rail
+    c.rect(M5, O.loc(1.2, 0)[0], oy_ - 800, xs0, oy_ + 800)
+    # VSS: lq_holdoff's rail; a met5 strap under the holdoff (clear of its MIM caps, which now
+    # stand right of the trunks) from the trunk to under the stacks, then up onto them
     hy_ = H.loc(0, 0.2)[1]
     for lx in (55.0, 62.0, 69.0):
         x = H.loc(lx, 0)[0]
         via1_at(c, x, hy_)
         pstack(c, x, hy_, 1, nx=1, ny=1)
-    c.rect(M5, xs0, hy_ - 800, H.loc(69.8, 0)[0], hy_ + 800)
+    c.rect(M5, xs0, ysh - 800, H.loc(69.8, 0)[0], ysh + 800)
+    c.rect(M5, H.loc(54.2, 0)[0], ysh - 800, H.loc(69.8, 0)[0], hy_ + 800)
 
     # VDD: the driver's rail (west end extended), met4 west to the trunk
     dd = D.track("VDD")
@@ -664,23 +710,23 @@ def draw_lq_channel(ly):
         pstack(c, x, cv, 1, nx=1, ny=1)
     c.rect(M5, u(-39.8), cv - 800, C.loc(117.8, 0)[0], cv + 800)
     v4(c, xdv, cv)
-    # VDD: lq_oneshot's rail, met5 east to x -45.8, then met4 under the VSS trunk
+    # VDD: lq_oneshot's rail, a met5 strap west to a via4 on the VDD trunk
     ov = O.loc(0, 11.1)[1]
     for lx in (0.8, 8.5, 15.8, 28.0):
         x = O.loc(lx, 0)[0]
         via1_at(c, x, ov)
         pstack(c, x, ov, 1, nx=1, ny=1)
-    xo4 = u(-46.6)
-    c.rect(M5, O.loc(0.0, 0)[0], ov - 800, xo4 + 710, ov + 800)
-    v4(c, xo4, ov)
-    c.rect(M4, xo4 - 600, ov - 500, xd1, ov + 500)
-    # VDD: lq_holdoff's rail, met4 east under the VSS strap to the trunk
+    c.rect(M5, O.loc(0.0, 0)[0], ov - 800, xdv - 800, ov + 800)
+    v4(c, xdv, ov)
+    # VDD: lq_holdoff's rail, a met4 strap under the holdoff (beneath the VSS strap) from the
+    # trunk to under the stacks, then up onto them
     hv = H.loc(0, 0.2)[1]
     for lx in (16.0, 22.0):
         x = H.loc(lx, 0)[0]
         via1_at(c, x, hv)
         pstack(c, x, hv, 1, top=4, nx=1, ny=1)
-    c.rect(M4, H.loc(15.4, 0)[0], hv - 500, xd1, hv + 500)
+    c.rect(M4, xd0, ysh - 500, H.loc(22.6, 0)[0], ysh + 500)
+    c.rect(M4, H.loc(15.4, 0)[0], ysh - 500, H.loc(22.6, 0)[0], hv + 600)
 
     # VDDH: over the driver's met2 rail (stacks), the n ring, the shifters, the bottom-edge stub
     yh = D.at("VDDH")[1]                      # the label sits on the met2 rail's middle

@@ -577,3 +577,30 @@ run, every failure was DRC.
   show. Fix: the rise at x 1.95, 0.3 um clear of the pad, and a VSS line between it and ABORT's.
 - **Q's rise through lq_control at x 71.1 of the control** (m4.2, Magic's met4.2): 0.3 um
   spacing to a met4 shape of the control was not met there. Fix: x 73.2.
+- **The reset's loop across the floor plan** (bench runs on this branch before lq_control's
+  re-plan was merged: quench at ss_cold, 3.0 V 4.10 -> 4.30 ns against a limit of 4; the
+  hold-off's worst at ss_cold, 70 C, code 0 +28.8 -> +36.4 % against 30): lq_oneshot stood left
+  of lq_control, so ABORT, RST, RSTB, PDW, TRIP and Q's branch ran 100 - 220 um each (extraction
+  at 91f53b6: ABORT 52.6, RST 41.2, RSTB 57.1, PDW 53.7, TRIP 23.6, Q 82.4 fF in all) and the
+  abort crossed the floor plan twice. Fix: lq_oneshot over lq_control, mirrored in x, its RST and
+  ABORT down to a middle channel over the control's ports, TRIP, PDW, RSTB and Q up to the upper
+  channel under lq_holdoff's ports; lq_holdoff 56.8 um higher and 59.8 um to the right. After:
+  ABORT 24.7, RST 18.4, RSTB 40.6, PDW 36.7, TRIP 13.2, Q 75.9 fF (WAKE 34.7 -> 51.6 and PD
+  99.4 -> 117.2 fF: they now come down 110 um beside each other right of the oneshot) Bench runs in the worktree after: the hold-off at code 0 +32.0 % at ss_cold, 70 C
+  (still over 30: open) and -27.3 % at ff_hot, 0 C; stress 83.1 / 97.0 / 93.0 / 99.4 / 93.0 mV
+  (tt / ss_cold / ff_hot / ss_rclow / ff_rchigh), each worst inside a leaf; the quench at
+  ss_cold, 3.0 V 3.98 ns (limit 4, a photon in the reset's fall).
+- **The middle channel's top shield under the oneshot's bottom caps** (capm.2b_a: met3 1.2 um
+  from a MIM bottom plate; Magic's capm.11: 1.34 um from the cap): the oneshot stood 0.61 um
+  over the shield, under its TN cap (XCT). Fix: the oneshot 0.8 um higher (1.41 um clear).
+- **Tracks of no length** (m3.6, met3.6: met3 area under 0.24 um2): RST's drops into the middle
+  channel and RSTB's into the upper one meet the track at one x, which left only the via3 pad
+  (0.16 um2). Fix: such a track is drawn 0.8 um long.
+- **RSTB shorted to VSS** (LVS: rstb's devices on port VSS): RSTB's drop into lq_holdoff at its
+  local x 62.3 ran through the met4 pad of the VSS stack on the holdoff's rail at x 62. Fix: the
+  drop at x 58.5, between the stacks at 55 and 62.
+- **The oneshot's timer resistor under the holdoff** (the plan's first cut, found before
+  drawing): lq_oneshot's XRT stands 37 um over its top caps; with the upper channel over those
+  caps and lq_holdoff right over the channel, the resistor ran into the holdoff's row. Fix:
+  lq_holdoff's bottom edge 1.2 um over the resistor's top, the upper channel right under the
+  holdoff (the oneshot's rises cross the empty 24 um between them).
