@@ -116,18 +116,23 @@ XMD3N2 D3   S0B  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 p
 * 0-3. Each RC part is cut by the fraction that centres the two (7.8 / 4.2 / 2.4 / 1.5 %, from the
 * RC part's 0.197 ns per um2 of cap at tt): 5.19 / 8.66 / 11.12 / 13.19 um square. With lq_control
 * drawn, code 0's two ends were +29.9 % (ss_cold, 70 C) and -28.1 % (ff_hot, 0 C): its cap 5.11 um.
+* With the channel's top drawn (lq_oneshot over lq_control), the two ends were +32.0 / -27.3 % at
+* code 0 (5.11 um) and +30.9 / -26.2, +29.6 / -26.0, +28.7 / -26.0 % at codes 1-3 (holdoff bench
+* runs on the drawn channel): each cap cut by the area that centres its two ends, the tt slope
+* scaled by R and C to each end (x 1.30 at ss_cold, 70 C; x 0.744 at ff_hot, 0 C): 4.885 / 8.455 /
+* 10.96 / 13.06 um square: +29.0 / -29.1, +27.8 / -28.1, +27.3 / -27.4, +26.9 / -27.1 %.
 XMB0   CB0  D0   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX0   RCN  GX0  CB0  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XC0   RCN  CB0  sky130_fd_pr__cap_mim_m3_1 w=5.11 l=5.11
+XC0   RCN  CB0  sky130_fd_pr__cap_mim_m3_1 w=4.885 l=4.885
 XMB1   CB1  D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX1   RCN  GX1  CB1  VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
-XC1   RCN  CB1  sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XC1   RCN  CB1  sky130_fd_pr__cap_mim_m3_1 w=8.455 l=8.455
 XMB2   CB2  D2   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX2   RCN  GX2  CB2  VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
-XC2   RCN  CB2  sky130_fd_pr__cap_mim_m3_1 w=11.12 l=11.12
+XC2   RCN  CB2  sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
 XMB3   CB3  D3   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX3   RCN  GX3  CB3  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC3   RCN  CB3  sky130_fd_pr__cap_mim_m3_1 w=13.19 l=13.19
+XC3   RCN  CB3  sky130_fd_pr__cap_mim_m3_1 w=13.06 l=13.06
 * GXk = NAND(RUN, Dk)
 XMG0P1 GX0  RUN  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG0P2 GX0  D0   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58

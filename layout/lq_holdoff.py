@@ -178,11 +178,11 @@ def mim_lite(c, x, y, w, l):
 
 
 def draw_lq_holdoff(ly):
-    # the four selectable caps (um, square): the lead may still move them by a percent or two
-    C0_W = C0_L = 5.11
-    C1_W = C1_L = 8.66
-    C2_W = C2_L = 11.12
-    C3_W = C3_L = 13.19
+    # the four selectable caps (um, square), as cells/lq_holdoff.spice sizes them
+    C0_W = C0_L = 4.885
+    C1_W = C1_L = 8.455
+    C2_W = C2_L = 10.96
+    C3_W = C3_L = 13.06
     RT_L = 15           # the comparator's tail resistor (XRT)
 
     c = Cell(ly, "lq_holdoff")

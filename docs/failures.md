@@ -604,3 +604,16 @@ run, every failure was DRC.
   caps and lq_holdoff right over the channel, the resistor ran into the holdoff's row. Fix:
   lq_holdoff's bottom edge 1.2 um over the resistor's top, the upper channel right under the
   holdoff (the oneshot's rises cross the empty 24 um between them).
+- **The drops and stacks on lq_control's tracks after its re-plan** (DRC m3.6, m4.2; LVS: RLOW on a
+  cap's top plate): lq_control's re-plan moved five of its ports and its cap drops, while the top
+  placed its vias at fixed x on the old tracks (RSTRB, RSTR, QENB, QEN, Q, PRE), a VSS stack met
+  QOUT's moved drop, and RLOW's drop at its label now touched a cap drop 0.45 um further east.
+  Fix: each via at the same place on its new track (its end, as before), the VSS lines between
+  drops and the stack moved with them, RLOW's drop at the track's east end (checked against the
+  control's met4 and capm in a column the drop's width plus spacing wide).
+- **The hold-off over 30 % at ss_cold, 70 C once the top was drawn** (holdoff bench, code 0):
+  +36.3 / -26.4 % with lq_oneshot far from lq_control (the reset's start and the abort both
+  crossing the floor plan), +32.0 / -27.3 % with lq_oneshot over lq_control; codes 1-3 +30.9 /
+  -26.2, +29.6 / -26.0, +28.7 / -26.0 %. The spread (59.3 points at code 0) fits in the 60 the
+  row allows, so each code's cap was re-centred (cells/lq_holdoff.spice): +29.0 / -29.1, +27.8 /
+  -28.1, +27.3 / -27.4, +26.9 / -27.1 % at codes 0-3.
