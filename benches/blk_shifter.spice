@@ -2,7 +2,8 @@ Lecquen lq_level_shifter alone: the fast edge, IN rising to OUTB falling
 * IN and INB are complementary 0 / {vdd} steps of 0.1 ns (1.8 V logic): IN low first (OUTB at
 * {vddh}), IN rising at 2 ns, back low at 6 ns, rising again at 10 ns. OUTB carries what the driver's
 * input presents: its first inverter (XI1P 6/0.5 and XI1N 2/0.5, thick oxide, at {vddh}) and the
-* wire to it (8 fF, lq_channel's CWQH). fast_edge_ns is the worse of the two rising edges, from IN
+* wire to it (8 fF, the estimate from before the channel's top was drawn; the drawn top's own wire
+* on QENB_H is about 3 fF). fast_edge_ns is the worse of the two rising edges, from IN
 * through {vdd}/2 to OUTB falling through {vddh}/2; slow_edge_ns (IN falling to OUTB rising) is
 * printed for the record. Models, .temp, vdd, vddh and the cell come from signoff.
 VDDH vddh 0 {vddh}

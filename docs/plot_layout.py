@@ -2,9 +2,9 @@
 
     $PYTHON_EXE docs/plot_layout.py [build/gds] [docs/layout.png]
 
-The drawn leaf blocks are placed side by side (bottoms aligned, 10 um apart, in the order of
-layout/channel.py's BLOCKS) with the kit's layer colours; each block's name is written under it.
-This picture is generated: rerun it after `make layout`.
+The drawn channel (lq_channel, its leaves placed and wired) and lq_bias, which lq_frontend adds
+beside it, are placed side by side (bottoms aligned, 10 um apart) with the kit's layer colours;
+each cell's name is written under it. This picture is generated: rerun it after `make layout`.
 """
 import os
 import sys
@@ -12,13 +12,10 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "docs/layout.png"
 
-with open(os.path.join(os.path.dirname(__file__), "..", "layout", "channel.py")) as f:
-    src = f.read()
-blocks = eval(src.split("BLOCKS = ", 1)[1].split("\n", 1)[0])
+blocks = ["lq_channel", "lq_bias"]
 
 out = db.Layout()
 out.dbu = 0.001
@@ -51,5 +48,5 @@ else:
     v.add_missing_layers()
 v.max_hier()
 v.zoom_fit()
-v.save_image(png, 1600, 500)
+v.save_image(png, 1200, 1000)
 print("plot_layout.py: wrote %s (%s)" % (png, ", ".join(blocks)))
