@@ -36,8 +36,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off: the drawn cells first (make layout), then every configuration: the one-device
-# cells (their drawing only: DRC, LVS and extraction; they have no row, so that run ends
-# SIGNOFF PARTIAL), each block alone (signoff/lq_*.toml), then the channel (signoff/lecquen.toml).
+# cells and the channel's top (their drawing only: DRC, LVS and extraction; they have no row of
+# their own, so those runs end SIGNOFF PARTIAL), each block alone (signoff/lq_*.toml), then the
+# channel's rows (signoff/lecquen.toml, on lq_channel's extraction).
 # Each stage's time is printed; the first configuration that fails stops the run.
 BLOCK_CONFIGS := $(sort $(wildcard signoff/lq_*.toml))
 CONFIGS := signoff/devices.toml $(BLOCK_CONFIGS) $(CONFIG)
@@ -47,7 +48,7 @@ signoff:
 	  echo "stage make layout: $$(( $$(date +%s) - s )) s"
 	@for cfg in $(CONFIGS); do \
 	  s=$$(date +%s); \
-	  if [ $$cfg = signoff/devices.toml ]; then only="--only lock,drc,lvs,pex"; else only=""; fi; \
+	  case $$cfg in signoff/devices.toml|signoff/lq_channel.toml) only="--only lock,drc,lvs,pex";; *) only="";; esac; \
 	  signoff run $$cfg $$only || { echo "stage $$cfg: failed after $$(( $$(date +%s) - s )) s"; exit 1; }; \
 	  echo "stage $$cfg: $$(( $$(date +%s) - s )) s"; \
 	done

@@ -6,9 +6,9 @@ Lecquen lq_holdoff alone: the RC timer's delay, Q rising to TRIP rising, at hold
 * delay_ns: Q through {vdd}/2 to TRIP through {vdd}/2. error_pct: against the delay at tt on
 * which the channel's codes were centred (nominal below: the schematic with XRT l=15 and its
 * earlier caps, 6.98..14.01 um, on this deck with --schematic at tt, 27 C, 1.8 V); the caps are
-* now centred on the drawn channel's spread over the corners (cells/lq_holdoff.spice), and the
-* drawn block is 7.6 % (code 0) to 1.5 % (code 3) short of it. Models, .temp, vdd and the cell
-* come from signoff.
+* now centred on the drawn channel's spread over the corners (cells/lq_holdoff.spice), whose top
+* adds to the fixed part outside this block, and the drawn block is 11.8 % (code 0) to 3.1 % (code
+* 3) short of it. Models, .temp, vdd and the cell come from signoff.
 .param nom0=16.352 nom1=26.136 nom2=35.856 nom3=45.488
 VDD vdd 0 {vdd}
 VQ q 0 PWL(0 0 5n 0 5.05n {vdd})
