@@ -5,7 +5,10 @@
 RUNS holds, for each block, so_<cell>/ (a `signoff run signoff/<cell>.toml --out RUNS/so_<cell>`:
 its report.json gives area_um2 and wiring_fF, its spec/values.csv the extracted row) and
 sch_<cell>/ (a `signoff sim signoff/<cell>.toml BENCH --schematic --out RUNS/sch_<cell>`: the same
-row on the schematic). The table is generated: rerun it after those runs.
+row on the schematic). The channel's top, lq_channel, has no row of its own (its rows are the
+channel's): RUNS/so_lq_channel is its drawing run (`signoff run signoff/lq_channel.toml --only
+lock,drc,lvs,pex`), and its line gives area and wiring only. The table is generated: rerun it after
+those runs.
 """
 import csv
 import json
@@ -57,6 +60,14 @@ def main(argv):
         print("| %s | %s | %s | %s | %s | %s |" % (
             cell, "%.0f" % area if drawn else "not drawn", "%.0f" % wire if wire else "",
             row, unit, " | ".join(cols)))
+    rep = os.path.join(runs, "so_lq_channel", "report.json")
+    if not os.path.exists(rep):
+        sys.exit("blocks_table.py: %s is missing" % rep)
+    fig = json.load(open(rep)).get("figures", {})
+    if "lq_channel.area_um2" not in fig or "lq_channel.wiring_fF" not in fig:
+        sys.exit("blocks_table.py: %s has no lq_channel area or wiring" % rep)
+    print("| lq_channel (the top, leaves included) | %.0f | %.0f | the channel's rows (Results) | |%s" % (
+        fig["lq_channel.area_um2"], fig["lq_channel.wiring_fF"], " |" * len(CORNERS)))
 
 
 if __name__ == "__main__":
