@@ -617,3 +617,9 @@ run, every failure was DRC.
   -26.2, +29.6 / -26.0, +28.7 / -26.0 %. The spread (59.3 points at code 0) fits in the 60 the
   row allows, so each code's cap was re-centred (cells/lq_holdoff.spice): +29.0 / -29.1, +27.8 /
   -28.1, +27.3 / -27.4, +26.9 / -27.1 % at codes 0-3.
+- **The holdoff, retrigger and wake benches do not run on the schematic any more** (`signoff sim
+  ... --schematic`, after the channel's extraction joined the benches): their decks read leaf
+  nodes by the flat extraction's names (xch.xdrv_pug, xch.xhld_rcn), which the hierarchical
+  schematic has not, and the hierarchical name is not found in the extraction either (a wake run
+  on the extraction with xch.xdrv.pug stopped with "no such vector"). Not mended: the rows are
+  judged on the extraction; `signoff/pending`, `schematic_benches`.
