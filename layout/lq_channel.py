@@ -408,24 +408,19 @@ def draw_lq_channel(ly):
     # ---- comparator ports --------------------------------------------------------------------
     kq = K.at("Q")
     v3(c, *kq)
-    # PRE: via1 on XMPR's bar left of the met2 line over it, met2 west, via2/via3
-    p1 = K.loc(22.785, 3.025)
-    via1_at(c, *p1)
-    p2 = K.loc(21.9, 3.025)
-    c.rect(M2, p2[0] - 140, p1[1] - 160, p1[0] + 130, p1[1] + 160)
-    via2_at(c, *p2)
-    c.rect(M3, p2[0] - 250, p2[1] - 250, p2[0] + 250, p2[1] + 250)
-    v3(c, *p2)
-    kpre = p2
-    # VREF: via1 on the pair's VREF bar west of the met2 over it, met2 west, via2/via3
-    r1 = K.loc(18.615, 6.325)
-    via1_at(c, *r1)
-    r2 = K.loc(17.9, 6.325)
-    c.rect(M2, r2[0] - 140, r1[1] - 160, r1[0] + 130, r1[1] + 160)
-    via2_at(c, *r2)
-    c.rect(M3, r2[0] - 250, r2[1] - 250, r2[0] + 250, r2[1] + 250)
-    v3(c, *r2)
-    kref = r2
+    def bar_up(a, b):
+        """A via1 at a on a gate bar, a met2 link west to b, via2 and via3 at b (0.5 um met3 pad)."""
+        via1_at(c, *a)
+        c.rect(M2, b[0] - 140, a[1] - 160, a[0] + 130, a[1] + 160)
+        via2_at(c, *b)
+        c.rect(M3, b[0] - 250, b[1] - 250, b[0] + 250, b[1] + 250)
+        v3(c, *b)
+        return b
+
+    # PRE: via1 on XMPR's bar left of the met2 line over it
+    kpre = bar_up(K.loc(22.785, 3.025), K.loc(21.9, 3.025))
+    # VREF: via1 on the pair's VREF bar west of the met2 over it
+    kref = bar_up(K.loc(18.615, 6.325), K.loc(17.9, 6.325))
     # PD: a stack on XPC's gate bar, beside XCCL's met4 strip
     d1 = K.loc(2.05, 17.375)                  # on XPC's gate bar (PD), 1.4 um over XCCL's plate
     stack14(c, *d1)
