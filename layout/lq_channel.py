@@ -192,12 +192,9 @@ def path(c, lay, pts, w=W):
             sys.exit("lq_channel.py: a diagonal segment")
 
 
-def v3(c, x, y):
-    """via3 onto a leaf's met3 track with met3 and met4 pads 0.38 um square (lq_driver's tracks
-    are 0.3 um high between its via2s: the pad gives the via3 its 0.09 um of met3)."""
-    c.rect(VIA3, x - 100, y - 100, x + 100, y + 100)
-    c.rect(M3, x - 190, y - 190, x + 190, y + 190)
-    c.rect(M4, x - 190, y - 190, x + 190, y + 190)
+# via3 onto a leaf's met3 track: channel.py's via3_at (met3 and met4 pads 0.38 um square; lq_driver's
+# tracks are 0.3 um high between its via2s, and the pad gives the via3 its 0.09 um of met3)
+v3 = via3_at
 
 
 def v3t(c, blk, name, x):
@@ -267,14 +264,15 @@ def fill_via3(c, reg, pitch=400):
 
 
 # ---- guard rings ------------------------------------------------------------------------------
-def ptap_ring(c, x0, y0, x1, y1, tw=410):
-    """A continuous p+ substrate-tap ring, outer edge (x0, y0)-(x1, y1): rows along the bottom and
-    the top, columns between them, licons, li and met1 joined all round."""
-    bot = tap(c, x0, y0, x1, y0 + tw)
-    tap(c, x0, y1 - tw, x1, y1)
+def tap_ring(c, x0, y0, x1, y1, ntype=False, tw=410):
+    """A continuous tap ring (p+ to the substrate, or n+ in a well drawn by the caller), outer edge
+    (x0, y0)-(x1, y1): rows along the bottom and the top, columns between them, licons, li and
+    met1 joined all round. Returns the bottom row's met1 stripe."""
+    bot = tap(c, x0, y0, x1, y0 + tw, ntype=ntype)
+    tap(c, x0, y1 - tw, x1, y1, ntype=ntype)
     for xa in (x0, x1 - tw):
         c.rect(TAP, xa, y0 + tw, xa + tw, y1 - tw)
-        c.rect(PSDM, xa - IMP, y0 + tw - IMP, xa + tw + IMP, y1 - tw + IMP)
+        c.rect(NSDM if ntype else PSDM, xa - IMP, y0 + tw - IMP, xa + tw + IMP, y1 - tw + IMP)
         licon_column(c, xa + tw // 2, y0 + tw, y1 - tw, margin=120)
         cx = xa + tw // 2
         c.rect(LI, cx - 85, y0 + tw // 2 - 85, cx + 85, y1 - tw // 2 + 85)
@@ -282,24 +280,20 @@ def ptap_ring(c, x0, y0, x1, y1, tw=410):
     return bot
 
 
+def ptap_ring(c, x0, y0, x1, y1, tw=410):
+    """A continuous p+ substrate-tap ring, outer edge (x0, y0)-(x1, y1)."""
+    return tap_ring(c, x0, y0, x1, y1, tw=tw)
+
+
 def nwell_ring(c, x0, y0, x1, y1, ww=1500, tw=410):
-    """An n-well ring ww wide, outer edge (x0, y0)-(x1, y1), with an n+ tap ring along its middle
-    (licons, li and met1 joined all round). Returns the left column's met1 centre x."""
+    """An n-well ring ww wide, outer edge (x0, y0)-(x1, y1), with an n+ tap ring along its middle.
+    Returns the left column's met1 centre x."""
     for (a, b, cc, d) in ((x0, y0, x1, y0 + ww), (x0, y1 - ww, x1, y1),
                           (x0, y0, x0 + ww, y1), (x1 - ww, y0, x1, y1)):
         c.rect(NWELL, a, b, cc, d)
     e = (ww - tw) // 2
-    tx0, ty0, tx1, ty1 = x0 + e, y0 + e, x1 - e, y1 - e
-    tap(c, tx0, ty0, tx1, ty0 + tw, ntype=True)
-    tap(c, tx0, ty1 - tw, tx1, ty1, ntype=True)
-    for xa in (tx0, tx1 - tw):
-        c.rect(TAP, xa, ty0 + tw, xa + tw, ty1 - tw)
-        c.rect(NSDM, xa - IMP, ty0 + tw - IMP, xa + tw + IMP, ty1 - tw + IMP)
-        licon_column(c, xa + tw // 2, ty0 + tw, ty1 - tw, margin=120)
-        cx = xa + tw // 2
-        c.rect(LI, cx - 85, ty0 + tw // 2 - 85, cx + 85, ty1 - tw // 2 + 85)
-        c.rect(M1, cx - 115, ty0 + tw // 2 - 115, cx + 115, ty1 - tw // 2 + 115)
-    return tx0 + tw // 2
+    tap_ring(c, x0 + e, y0 + e, x1 - e, y1 - e, ntype=True, tw=tw)
+    return x0 + e + tw // 2
 
 
 def draw_lq_channel(ly):
