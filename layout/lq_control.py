@@ -185,9 +185,9 @@ COLS = [
     ("XMYP1", "XMYN3"), ("XMYP2", "XMYN1"), ("XMYP3", "XMYN2"), "YB", ("XMYIP", "XMYIN"), SP,
     ("XMONP3", "XMONN3"), ("XMONP2", None), (None, "XMONN2"), (None, "XMONN1"),
     ("XMONP1", None), "QON", ("XMOUP", "XMOUN"),
-    # the fast path in adjacent columns: the HOLD pfets, QENB's link (SP), the Y and Q devices,
+    # the fast path in adjacent columns: the HOLD pfets, QENB's link, the Y and Q devices,
     # QEN's inverter; then the 1.6 ns timer, whose first gate is Q's
-    ("XMQNP4a", None), ("XMQNP4b", None), ("XMQNP4c", None), ("XMQNP4d", None), SP,
+    ("XMQNP4a", None), ("XMQNP4b", None), ("XMQNP4c", None), ("XMQNP4d", None), "QENB",
     ("XMQNP2a", "XMQNN4"), ("XMQNP2b", "XMQNN2"), ("XMQNP1", "XMQNN1"), ("XMQIP", "XMQIN"), SP,
     ("XMQAP1", "XMQAN2"), (None, "XMQAN1"), ("XMQAP2", None), "QWA", ("XMQBP", None), (None, "XMQBN"),
     (None, "XMQD"), ("XMQCP", "XMQCN"), "QWDB", ("XMQEP", "XMQEN"),
@@ -298,15 +298,8 @@ def draw_lq_control(ly):
     res_col(c, [("XRQW", 0.35, 19, "QWAN", "QWN")], xend + 1500, ty, pins)
     for (name, x, leg, n, lo, hi) in SERP:
         serp(c, x, leg, n, lo, hi, ty, pins)
-    # QENB: its nfets' drains and QEN's nfet gate on a track by the nfets (QENBN), its pfets'
-    # drains and QEN's pfet gate on one by the pfets (QENBP), joined by one met2 link in the
-    # empty column left of XMQNP2a: seven drops across the channel cost QENB 14 fF
-    xl = colx[COL["XMQNP2a"] - 1]
-    for net in ("QENBN", "QENBP"):
-        via2_pin(c, xl, ty[net])
-        pins.append((net, xl))
-    c.rect(M2, xl - 130, ty["QENBN"], xl + 130, ty["QENBP"])
-    # SPLIT: each net on two tracks joined by one met2 link in its empty column
+    # SPLIT: each net on two tracks joined by one met2 link in its empty column (QENB's left of
+    # XMQNP2a: seven drops across the channel cost QENB 14 fF)
     for net, k in LINK_COL.items():
         x, yn, yp = colx[k], ty[net + "N"], ty[net + "P"]
         for y in (yn, yp):
