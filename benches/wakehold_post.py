@@ -6,8 +6,9 @@ pass's avalanche is found by the diode model's current; its hold-off is the anod
 VDDH/2 (timing.holdoff, as the holdoff bench). A pass 3 avalanche that does not start inside the
 reset's tail, or a pass 2 one that starts before the reset let go, fails the measurement: the
 case would not be the one named. Each pass prints its hold-off, its error from the nominal
-20 + 10 x sel ns and VTH / VDD where the RC node last crosses VTH before the anode falls (5/8 for
-a settled divider); error_pct is the worse of the two.
+20 + 10 x sel ns, the charge's start (lq_holdoff's CHG rising through VDD/2) less the anode's
+rise, and VTH / VDD at the avalanche's onset (5/8 for a settled divider); error_pct is the worse
+of the two.
 """
 
 import os
@@ -24,8 +25,9 @@ RELEASE = 21e-9     # PD falls at 20 ns; the wake starts after this
 def one_pass(d, name, vdd, vddh, nominal, in_tail):
     w = read_wrdata(os.path.join(d, name))
     t = w["time"]
-    anode, iav, rstg, rc, vth = need(w, "v(anode)", "v(xd.iav)", "v(xfe.xch.rstg)",
-                                     "v(xfe.xch.xhld_rcn)", "v(xfe.xch.xhld_vth)")
+    anode, iav, rstg, rc, vth, chg = need(w, "v(anode)", "v(xd.iav)", "v(xfe.xch.rstg)",
+                                          "v(xfe.xch.xhld_rcn)", "v(xfe.xch.xhld_vth)",
+                                          "v(xfe.xch.xhld_chg)")
     twr = timing.first_crossing(t, rstg, 0.5 * vddh, "fall", RELEASE, what="RSTG (wake reset end)")
     onsets = timing.avalanche_onsets(t, iav, RELEASE)
     if not onsets:
@@ -38,10 +40,11 @@ def one_pass(d, name, vdd, vddh, nominal, in_tail):
         raise MeasureError(f"{name}: the avalanche at {onset * 1e9:.2f} ns starts before the wake "
                            f"reset lets go at {twr * 1e9:.2f} ns")
     up, h = timing.holdoff(t, anode, vddh, after=onset)
-    ups = timing.crossings(t, rc - vth, 0.0, "rise", up, up + h)
-    if not ups:
+    rc_start = timing.first_crossing(t, chg, 0.5 * vdd, "rise", onset, up + h,
+                                     what="CHG (charge start)")
+    if not timing.crossings(t, rc - vth, 0.0, "rise", rc_start, up + h):
         raise MeasureError(f"{name}: the RC node never crosses VTH in the hold-off")
-    return onset - twr, h, timing.value_at(t, vth, ups[-1]) / vdd
+    return onset - twr, h, rc_start - up, timing.value_at(t, vth, onset) / vdd
 
 
 def measure():
@@ -53,12 +56,13 @@ def measure():
     post.emit("nominal_ns", nominal * 1e9)
     worst = 0.0
     for tag, name, in_tail in (("after", "pass2.txt", False), ("tail", "pass3.txt", True)):
-        rel, h, vr = one_pass(d, name, vdd, vddh, nominal, in_tail)
+        rel, h, start, vr = one_pass(d, name, vdd, vddh, nominal, in_tail)
         err = abs(h - nominal) / nominal * 100
         post.emit(f"{tag}_onset_from_reset_end_ns", rel * 1e9)
         post.emit(f"{tag}_holdoff_ns", h * 1e9)
         post.emit(f"{tag}_error_pct", err)
-        post.emit(f"{tag}_vth_ratio", vr)
+        post.emit(f"{tag}_start_ns", start * 1e9)
+        post.emit(f"{tag}_vth_onset_ratio", vr)
         worst = max(worst, err)
     post.emit("error_pct", worst)
 
