@@ -12,7 +12,8 @@
 *   RSTR   out  1 = reset requested: (RST or WRST) and not PD and not ABORT
 *   RSTRB  out  complement of RSTR
 *   QOUT   out  Q and not RST and WDONE (blanked from PD until the wake reset ends)
-*   WAKE   out  1 from PD = 1 until the wake reset ends (lq_holdoff and lq_oneshot held)
+*   WAKE   out  1 from PD = 1 until the wake reset ends or an avalanche aborts it (lq_holdoff and
+*               lq_oneshot held)
 *   ABORT  out  1 = an avalanche holds the anode up in the reset (to lq_oneshot's clear)
 *   PRE    out  1 = comparator preset, from PUOFF until RLOW within a reset
 *   VDD, VSS    1.8 V supply, ground and substrate
@@ -149,12 +150,20 @@ XMDBP1 db1  PD    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 XMDBP2 WDONE WDONEN db1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDBN1 WDONE PD    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMDBN2 WDONE WDONEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* WAKE = not WDONE (drives lq_holdoff's enable gate, about 10 fF). Nfet 4 um: it holds WAKE at
-* 0 V while PD's rise couples in through lq_holdoff's enable stack (drawn, 1 um: -0.12 V at ss, DR14;
-* 2 um: -0.10 V once that stack's WAKE nfet was 2 um; a 0.42/0.5 nfet, tried to slow WAKE's fall,
-* let it reach -0.25 V)
-XMWKP WAKE WDONE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* WAKE = NOR(WDONE, ABORT) (drives lq_holdoff's enable gate, about 10 fF). An avalanche that ends
+* the wake reset (ABORT) releases lq_holdoff and lq_oneshot at once, as it ends any other reset
+* through lq_oneshot's clear, so that its RC starts with the anode's rise (within 1 ns of it,
+* wakehold bench), not after ENDB, SETW and the WDONE latch; WDONE then holds WAKE low (ABORT falls
+* only once WRST has fallen, after WDONE is set). WDONE nfet 4 um: it holds WAKE at 0 V while PD's
+* rise couples in through lq_holdoff's enable stack (drawn, 1 um: -0.12 V at ss, DR14; 2 um: -0.10 V
+* once that stack's WAKE nfet was 2 um; a 0.42/0.5 nfet, tried to slow WAKE's fall, let it reach
+* -0.25 V). ABORT nfet 2 um: WAKE's wiring (about 50 fF) down in about 0.2 ns. The pfets in series,
+* ABORT's next to WAKE, so that their node wk1 sits at WAKE's 0 V while ABORT is low (awake) and at
+* VDD in the wake; WAKE's rise (at PD) is not timed.
+XMWKP wk1  WDONE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWKA WAKE ABORT wk1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWKN WAKE WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWKB WAKE ABORT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- reset asked: REQB = OAI21 = not ((RST or WRST) and PDB); REQ = not REQB
 * PDB's nfet next to REQB: at PD, PDB falls with RST = WRST = 0, and at the bottom it left rr1 at

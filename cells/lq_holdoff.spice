@@ -6,9 +6,10 @@
 *   SEL0   in   hold-off select, low bit  } code SEL1:SEL0 = 0/1/2/3 -> 20/30/40/50 ns nominal
 *   SEL1   in   hold-off select, high bit }   (static while the channel is armed)
 *   PD     in   1 = power-down: RC restored, comparator and divider off
-*   WAKE   in   1 = wake in progress (lq_control): as PD for this block
+*   WAKE   in   1 = wake in progress (lq_control): RC restored and comparator off, as PD; the
+*               divider stays on
 *   TRIP   out  1 once the RC node has crossed the threshold (to lq_oneshot)
-*   PDW    out  PD or WAKE: the divider switch's gate, and lq_oneshot's clear (about 10 fF there)
+*   PDW    out  PD or WAKE: lq_oneshot's clear (about 10 fF there)
 *   VDD, VSS    1.8 V supply, ground and substrate
 *
 * RUN = Q and RSTB and not (PD or WAKE). While RUN = 1 a charging inverter drives VDD through
@@ -18,7 +19,7 @@
 * eight-channel APD quenching circuit ASIC", section "Integrated version": an inverter, RC
 * elements and a signal-recovery stage, here a ratio comparator in place of its inverter). When
 * RUN falls a switch across the selected cap shorts its plates, and RCN is back at 0 V within
-* 0.03 % of VDD after a 2 ns reset. The divider draws about 2 uA while awake (not PD, not WAKE).
+* 0.03 % of VDD after a 2 ns reset. The divider draws about 2 uA while PD = 0 (the wake included).
 
 .subckt lq_holdoff Q RSTB SEL0 SEL1 PD WAKE TRIP PDW VDD VSS
 * (junction areas: ad/as = 0.29 um x w, pd/ps = 2 w + 0.58 um on every device)
@@ -32,9 +33,9 @@ XMENN1 PDWB PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 p
 * WAKE's nfet 2 um: at the wake's end WAKE falls fast and this nfet alone holds PDWB while its
 * gate falls; the WAKE pfet's gate charge drew PDWB to -0.116 V with 0.5 um (stress, ss_rclow)
 XMENN2 PDWB WAKE VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PDW drives the divider switch's 8 um gate and lq_oneshot's clear; pfet 2 um and nfet 1 um (were
-* 0.5) hold it near its rails while PDWB's edge couples in (drawn: with 0.5 um PDW reached -0.18 V
-* and 1.73 V, with a 1 um pfet VDD + 0.08 V at the wake's end, DR14, stress bench)
+* PDW drives lq_oneshot's clear; pfet 2 um and nfet 1 um hold it near its rails while PDWB's edge
+* couples in (drawn, when PDW also drove the divider switch's 8 um gate: with 0.5 um PDW reached
+* -0.18 V and 1.73 V, with a 1 um pfet VDD + 0.08 V at the wake's end, DR14, stress bench)
 XMPWP  PDW  PDWB VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPWN  PDW  PDWB VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -152,13 +153,16 @@ XMG3N1 GX3  RUN  g3a  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMG3N2 g3a  D3   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- threshold: VTH = 5/8 VDD, eight equal units of res_high_po (about 100 kohm each); only
-* their ratio counts. The pfet switch (on while awake) is about 0.7 kohm against 800 kohm.
-* Compensated divider: about 64 fF across the top three units and 26 fF across the bottom five
-* (with the pair's gate and the units' own poly caps) give VTH about 5/8 VDD within 1 ns of the
-* switch closing, so the first hold-off after a wake needs no settling (with 50 fF on top VTH
-* started at 0.565 VDD and the first hold-off at ss_rclow was 0.9 % short, wake bench); they also
-* hold VTH against the pair's kickback (its Thevenin resistance is 190 kohm).
-XMDVS  dv0  PDW  VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* their ratio counts. The pfet switch is about 0.7 kohm against 800 kohm. Its gate is PD alone, so
+* the divider starts at PD's fall and settles during the wake's bias settle (lq_control: 120-235 ns
+* from PD's fall to the wake reset's end over the corners), before the first hold-off can start:
+* VTH / VDD is 0.621-0.623 at the onset of the first photon after a wake, in the wake reset's tail
+* or 2 ns after it (wakehold bench, every corner), against the divider's 0.625. About 64 fF across
+* the top three units and 26 fF across the bottom five hold VTH against the pair's kickback (its
+* Thevenin resistance is 190 kohm); on the drawn block VTH also carries about 32 fF of wiring (to
+* VSS and the decoder lines), so VTH does not step to 5/8 VDD when the switch closes: it starts
+* at about 0.7 of its value and is within 1 % of it about 100 ns later.
+XMDVS  dv0  PD   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRD1  dv0  dv1  VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRD2  dv1  dv2  VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRD3  dv2  VTH  VSS sky130_fd_pr__res_high_po w=0.35 l=100

@@ -17,10 +17,10 @@
 
 .subckt lq_oneshot TRIP Q ABORT PDW RST RSTB VDD VSS
 
-* ---- PDW (PD or WAKE) comes from lq_holdoff, whose divider switch needs it too. The block's own
+* ---- PDW (PD or WAKE) comes from lq_holdoff, which makes it for its own enable. The block's own
 * enable gate (NOR and inverter, a 3 um MIM cap on its stack node) left its light PDWB node 0.12-0.14
 * V past a rail at PD's and WAKE's edges, with either stack order (drawn block, DR14, stress bench,
-* ss_cold / ss_rclow); lq_holdoff's PDW, on the divider switch's 8 um gate, is the stiffer node.
+* ss_cold / ss_rclow); lq_holdoff's PDW, from a 2 / 1 um inverter, is the stiffer node.
 
 * ---- RST latch, reset-dominant: RSTN = NOR(TRIP, RSTI); RSTI = NOR(RSTN, CLR)
 XMLAP1 la1  TRIP VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58

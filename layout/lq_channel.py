@@ -52,7 +52,7 @@ Floor plan (x to the right, y up; leaf origins in um):
   - the middle channel (y 122.4 - 128.8, 9 slots), between lq_control and lq_oneshot: RST,
     WAKE, PD, ABORT (bottom to top; RST and ABORT four slots apart). RST and ABORT go down
     from the oneshot between its bottom caps (local x 21.75 and 6.15); WAKE and PD come down
-    from the holdoff right of the oneshot, where lq_control's Q rises (control x 84.3) past the
+    from the holdoff right of the oneshot, where lq_control's Q rises (control x 85.88) past the
     middle channel to the upper one.
   - the upper channel (y 185.6 - 196.8, 15 slots), under lq_holdoff: Q (with an empty slot on
     each side), PDW, TRIP, RSTB, SEL0, SEL1 (to the right edge). The oneshot's upright timer
@@ -444,22 +444,22 @@ def draw_lq_channel(ly):
     cdown = {}                                # ports that go down to the lower channel
     # drops of related nets 3 um or more apart (RSTRB at its track's west end, RSTR at its east
     # end; QENB at its west end); Q at its track's east end, 5 um from QEN, a VSS line between
-    for n, lx in (("PD", 31.0), ("RLOW", 54.15), ("PUOFF", 65.0), ("RSTRB", 82.0),
-                  ("RSTR", 85.35), ("QOUT", None), ("QENB", 106.35), ("QEN", 111.715),
-                  ("Q", 116.75)):
+    for n, lx in (("PD", 31.0), ("RLOW", 55.73), ("PUOFF", 66.58), ("RSTRB", 83.58),
+                  ("RSTR", 86.93), ("QOUT", None), ("QENB", 107.93), ("QEN", 113.295),
+                  ("Q", 118.33)):
         y = C.at(n)[1]
         x = C.at(n)[0] if lx is None else C.loc(lx, 0)[0]
         v3(c, x, y)
         cdown[n] = (x, y)
     # PRE: its track is boxed in by a cap's drops; up over the drop's end, east, then down
-    pa = (C.loc(68.05, 0)[0], C.at("PRE")[1])
+    pa = (C.loc(69.63, 0)[0], C.at("PRE")[1])
     v3(c, *pa)
-    pb = C.loc(71.8, 1.8)
+    pb = C.loc(73.38, 1.8)
     path(c, M4, [pa, (pa[0], pb[1]), pb], 360)
     cdown["PRE"] = pb
     cup = {}                                  # ports that go up to the middle channel (Q: up
     #                                           past it, right of lq_oneshot, to the upper one)
-    for n, lx in (("PD", 28.0), ("RST", 44.5), ("ABORT", 49.0), ("Q", 84.3)):
+    for n, lx in (("PD", 28.0), ("RST", 44.5), ("ABORT", 49.0), ("Q", 85.88)):
         y = C.at(n)[1]
         x = C.loc(lx, 0)[0]
         v3(c, x, y)
@@ -575,7 +575,7 @@ def draw_lq_channel(ly):
         vl(c, M4, xl, lsh[0], u(3.6))
     # VSS lines in met4 up from the top shield into lq_control between parallel drops: RSTRB's
     # and RSTR's, QEN's and Q's (under the control's port tracks, in its clear columns)
-    for lx in (83.7, 114.3):
+    for lx in (85.28, 115.88):
         xl = C.loc(lx, 0)[0]
         v3(c, xl, lsh[-1])
         vl(c, M4, xl, lsh[-1], C.loc(0, 0.4)[1])
@@ -655,11 +655,11 @@ def draw_lq_channel(ly):
     c.rect(M5, u(104.7), kv[1] - 800, kv[0] + 800, kv[1] + 800)
     # VSS: lq_control's rail
     cy_ = C.loc(0, -4.8)[1]
-    for lx in (1.0, 15.0, 25.0, 47.0, 60.0, 75.0, 88.7, 98.5, 115.0):
+    for lx in (1.0, 15.0, 25.0, 48.58, 61.58, 76.58, 90.28, 100.08, 116.58):
         x = C.loc(lx, 0)[0]
         via1_at(c, x, cy_)
         pstack(c, x, cy_, 1, nx=1, ny=1)
-    c.rect(M5, xs0, cy_ - 800, C.loc(115.8, 0)[0], cy_ + 800)
+    c.rect(M5, xs0, cy_ - 800, C.loc(117.38, 0)[0], cy_ + 800)
     # VSS: lq_oneshot's rail, a met5 strap west to the trunk
     oy_ = O.loc(0, -2.8)[1]
     for lx in (2.0, 15.0, 24.0, 32.0):
@@ -693,11 +693,11 @@ def draw_lq_channel(ly):
     v4(c, xdv, yk)
     # VDD: lq_control's rail
     cv = C.loc(0, 26.4)[1]
-    for lx in (5.0, 12.0, 20.0, 35.0, 57.0, 65.0, 72.0, 82.0, 92.0, 100.0, 108.0, 117.0):
+    for lx in (5.0, 12.0, 20.0, 35.0, 58.58, 66.58, 73.58, 83.58, 93.58, 101.58, 109.58, 118.58):
         x = C.loc(lx, 0)[0]
         via1_at(c, x, cv)
         pstack(c, x, cv, 1, nx=1, ny=1)
-    c.rect(M5, u(-39.8), cv - 800, C.loc(117.8, 0)[0], cv + 800)
+    c.rect(M5, u(-39.8), cv - 800, C.loc(119.38, 0)[0], cv + 800)
     v4(c, xdv, cv)
     # VDD: lq_oneshot's rail, a met5 strap west to a via4 on the VDD trunk
     ov = O.loc(0, 11.1)[1]

@@ -6,9 +6,9 @@ lq_oneshot's floor plan and its row, cap, resistor and track functions: one doub
 top (gate bars down, sources up to the VDD n-tap rail), nfets below (gate bars up, sources down
 to the VSS substrate-tap rail), between them a channel of met3 tracks, one net a track (nets
 whose spans are apart share one). Left to right: the slow wake logic (the 7 ns bound's timer,
-the bias-settle timer, PDB, HOLD, WRST, the wake reset's end, the WDONE latch), then the reset
-logic (RSTB, REQ, TD, PRE, ABORT, RSTRB), then Y, QOUT and the quench fast path (QENB, QEN) in
-adjacent columns at the right end, where Q, QENB and QEN are labelled; the 1.6 ns timer of the
+the bias-settle timer, PDB, HOLD, WRST, the wake reset's end, the WDONE latch, WAKE's NOR), then
+the reset logic (RSTB, REQ, TD, PRE, ABORT, RSTRB), then Y, QOUT and the quench fast path (QENB,
+QEN) in adjacent columns at the right end, where Q, QENB and QEN are labelled; the 1.6 ns timer of the
 wake reset's end right of them, beside its resistor. Left of the rows the bias-settle resistor
 (398 um) folded in sixteen legs and the 7 ns timer's (49 um) in two; the 19 um one stands
 upright right of the rows. The MIM caps stand by their columns above the pfets and under the
@@ -18,7 +18,9 @@ nfets, each top plate down in met4 to its track. A net that both rows reach on t
 crossing of the channel in place of one a device. The 14 um HOLD pfet is drawn as four 3.5 um
 devices and the 4 um Y pfet as two 2 um ones, in parallel (LVS merges them), so that the pfet row
 is 4 um high. Port labels stay where the channel's top is routed to them (PORT_X) but for PRE,
-RSTR, RSTRB, QOUT and QEN, 1.8-4.05 um right of their former x on the same tracks.
+RSTR, RSTRB, QOUT and QEN, 1.8-4.05 um right of their former x on the same tracks. WAKE's NOR
+has a column of its own (XMWKA, XMWKB) right of WAKE's first devices; the columns right of it,
+their labels and the top's routes to them (layout/lq_channel.py) stand 1.58 um further right.
 
 DR14 (no 1.8 V device sees more than VDD + 100 mV) sets the order of the tracks and where a
 gate's pfet and nfet stand apart (COLS, TRACK_NETS). The channel's stress bench, run with this
@@ -85,7 +87,8 @@ DEV = {
     "XMDBP2": (P, 2, 0.25, "db1", "WDONE", "WDONEN"),
     "XMDBN2": (N, 0.5, 0.15, "VSS", "WDONE", "WDONEN"),
     "XMDBP1": (P, 2, 0.25, "VDD", "db1", "PD"), "XMDBN1": (N, 0.5, 0.15, "VSS", "WDONE", "PD"),
-    "XMWKP": (P, 2, 0.25, "VDD", "WAKE", "WDONE"), "XMWKN": (N, 4, 0.15, "VSS", "WAKE", "WDONE"),
+    "XMWKP": (P, 2, 0.25, "VDD", "wk1", "WDONE"), "XMWKN": (N, 4, 0.15, "VSS", "WAKE", "WDONE"),
+    "XMWKA": (P, 2, 0.25, "wk1", "WAKE", "ABORT"), "XMWKB": (N, 2, 0.15, "VSS", "WAKE", "ABORT"),
     # RSTB; REQB = OAI21, REQ
     "XMRBP": (P, 1, 0.25, "VDD", "RSTB", "RST"), "XMRBN": (N, 1.5, 0.15, "VSS", "RSTB", "RST"),
     "XMRRP1": (P, 2, 0.25, "VDD", "rr2", "RST"), "XMRRN1": (N, 2, 0.15, "VSS", "rr1", "RST"),
@@ -171,7 +174,7 @@ COLS = [
     ("XMEDP2", "XMEDN2"), ("XMEDP1", "XMEDN1"), ("XMEDP0", "XMEDN3"),
     ("XMSWP2", "XMSWN2"), ("XMSWP1", "XMSWN1"),
     ("XMDAP1", "XMDAN1"), ("XMDAP2", "XMDAN2"), ("XMDBP2", "XMDBN2"), ("XMDBP1", "XMDBN1"),
-    ("XMWKP", "XMWKN"), SP,
+    ("XMWKP", "XMWKN"), ("XMWKA", "XMWKB"), SP,
     ("XMRBP", None), (None, "XMRBN"), ("XMRRP1", "XMRRN1"), ("XMRRP2", "XMRRN2"),
     ("XMRRP3", "XMRRN3"), ("XMRQP", "XMRQN"),
     ("XMTIK", None), ("XMTIP1", "XMTIN1"), ("XMTIP2", "XMTIN2"), ("XMTIP3", None), "TDB",
@@ -248,7 +251,7 @@ TRACK_NETS = [
     ["rs1", "ABORT"],  # 16
     None,  # 17
     ["qw1", "QWAB", "ti2", "ha1", "wr1"],  # 18
-    ["wr2", "ed0"],  # 19
+    ["wr2", "ed0", "wk1"],  # 19
     ["ed1", "RSTRBP"],  # 20
     ["sw1", "da1", "db1", "rr2", "PREBP", "YBP"],  # 21
     ["TDBP", "ABORTBP", "ya2"],  # 22
@@ -270,8 +273,8 @@ PORTS = {"Q": "Q", "RST": "RST", "PD": "PD", "PUOFF": "PUOFF", "RLOW": "RLOW", "
          "ABORT": "ABORT", "PRE": "PRE"}
 # labels kept at the x they had before the tracks were split (the channel's top is routed to
 # them), each on its own track; the others at their track's right end
-PORT_X = {"Q": 112700, "RST": 44655, "PD": 39185, "PUOFF": 65210, "RLOW": 53720, "QENB": 107625,
-          "WAKE": 41355, "ABORT": 74575, "VSS": 59875, "VDD": 59450}
+PORT_X = {"Q": 114280, "RST": 46235, "PD": 39185, "PUOFF": 66790, "RLOW": 55300, "QENB": 109205,
+          "WAKE": 41355, "ABORT": 76155, "VSS": 61455, "VDD": 61030}
 # XRS (398 um) in sixteen legs and XRTW (49 um) in two, 1.2 um apart, so that neither stands
 # taller than the caps above the rows. Magic extracts each bend as its pitch (lq_bias), so the
 # legs are (398 - 15 x 1.2) / 16 = 23.75 um and (49 - 1.2) / 2 = 23.9 um.

@@ -102,7 +102,7 @@ P2ROW = [
     ("MPWP", P, 2, 0.25, 1, "PDW", "VDD", "PDWB"),
     ("MENP2", P, 2, 0.25, 1, "PDWB", "en1", "WAKE"),
     ("MENP1", P, 2, 0.25, 1, "VDD", "en1", "PD"),
-    ("MDVS", P, 8, 0.25, 4, "VDD", "dv0", "PDW"),
+    ("MDVS", P, 8, 0.25, 4, "VDD", "dv0", "PD"),
     ("MD3P1", P, 1, 0.25, 1, "VDD", "d3a", "S1B"),
     ("MD3P2", P, 1, 0.25, 1, "d3a", "D3", "S0B"),
     ("MD2P1", P, 1, 0.25, 1, "VDD", "d2a", "S1B"),
@@ -130,7 +130,7 @@ N2ROW = [
 # the comparator's nodes lowest (short drops), the comparator's nodes a track apart; VTH
 # between static nets; PDWB and PDW each between select nets, which are static while the channel
 # is armed (side by side, and PDWB beside rb2, PD's edge through PDWB's track drove PDW to -0.18 V
-# under the divider switch's gate: DR14, stress bench, ss_rclow); the divider's top dv0 (800 kohm
+# then on the divider switch's gate: DR14, stress bench, ss_rclow); the divider's top dv0 (800 kohm
 # to VSS while off) away from WAKE, whose fall beside it drew dv0 to -0.06 V at the wake's end; RUN
 # and RUNB apart (side by side, RUNB's fall at the start of each hold-off drew RUN to -0.12 V); an
 # empty track each side of each restore gate GXk, which toggles with RUN at its code while the

@@ -623,3 +623,44 @@ run, every failure was DRC.
   schematic has not, and the hierarchical name is not found in the extraction either (a wake run
   on the extraction with xch.xdrv.pug stopped with "no such vector"). Not mended: the rows are
   judged on the extraction; `signoff/pending`, `schematic_benches`.
+
+## The first hold-off after a wake (issue 15)
+
+Found by the wakehold bench (row `wake_first_holdoff`: codes 0 and 3, every corner at 0 and
+70 C, VDDH 3.0 and 3.6 V, one photon 2 ns after the wake reset lets go and one whose avalanche
+starts in its tail), run with `signoff sim` on the drawn channel's extraction.
+- **The first hold-off after a wake up to 41 % short at ff_hot** (on 3656107's cells: 23.5 /
+  28.7 / 40.7 / 28.3 / 19.3 % at tt / ss_cold / ff_hot / ss_rclow / ff_rchigh, the worst at
+  ff_hot, code 0, 0 C, 3.6 V, the photon 2 ns after the wake reset). Cause: lq_holdoff's VTH
+  divider was switched by PDW = PD or WAKE, so it started only as the wake ended; on the drawn
+  block VTH carries about 32 fF of wiring (to VSS and the decoder lines) that the compensation
+  caps do not count, so VTH started at about 0.7 of its value and took about 100 ns to settle.
+  VTH / VDD at the avalanche's onset was 0.43-0.45 for the photon after the wake reset and 0 V
+  for the one in its tail (the divider still off), against 0.625. `wake_holdoff` (code 3, one
+  photon 10 ns after the wake reset, each corner at its own temperature) read 29.9 % and passed.
+  Fix: the divider switch's gate on PD alone (XMDVS): the divider starts at PD's fall and settles
+  in the wake's bias settle (121-235 ns to the wake reset's end over the corners); VTH / VDD is
+  0.621-0.623 at the onset.
+- **With VTH settled, a photon in the wake reset's tail gave a hold-off 46 % long at ss_cold,
+  70 C** (code 0, 3.0 V, the photon 1 ns after the anode fell through 10 % of VDDH: 29.2 ns; one
+  halfway through the tail, after the wake's own 1.6 ns timer had ended the reset, +33.6 %).
+  Cause: lq_holdoff's RC runs only once WAKE falls, and an avalanche that aborts the wake reset
+  (ABORT) reached WAKE only through ENDB, SETW and the WDONE latch, whose slow nodes (32 fF caps
+  and 0.5 um pull-downs, DR14) took 3.8 ns there, then through lq_holdoff's enable NOR and RUNB:
+  the RC started 4.4 ns after the anode's rise, where after a photon in any other reset's tail
+  (ABORT clears lq_oneshot directly) it starts about 1 ns after it. The divider starting from
+  0 V had hidden this: the same low VTH shortened the hold-off by about as much. Fix: WAKE =
+  NOR(WDONE, ABORT) in lq_control (XMWKA, XMWKB; a column of its own in layout/lq_control.py,
+  the columns right of it and the top's routes to them 1.58 um further right): the RC of a tail
+  avalanche starts within 1 ns of the anode's rise, 25.40 ns (+27.0 %) in the same case. Row
+  after both fixes (wakehold bench runs in the worktree, 2026-12-26): 8.8 / 27.0 / 27.4 / 21.1 /
+  22.7 % at tt / ss_cold / ff_hot / ss_rclow / ff_rchigh.
+- **Q's rise into lq_control on a VDD stack** (LVS: q's devices on port VDD): with lq_control's
+  columns 1.58 um further right, the top's via on Q's track at local x 84.3 landed on the VDD
+  stack that moved to 83.58. Fix: Q's rise moved with the columns, to 85.88.
+- Not a failure, seen on the way: the stress row's miss at ss_cold (113.0 mV over VDD at
+  lq_oneshot's TMX in the CI run of 7e52604) is gone. With the divider switch's 8 um gate off
+  PDW (lq_oneshot's clear then sees PDW alone), the stress bench read 95.8 mV at ss_cold in the
+  worktree; with WAKE's NOR too, 81.5 / 95.2 / 93.0 / 98.8 / 93.0 mV at tt / ss_cold / ff_hot /
+  ss_rclow / ff_rchigh (`signoff run --only lock,spec` in the worktree). Which coupling the lighter
+  PDW removed was not traced.

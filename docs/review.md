@@ -1,8 +1,8 @@
 # Review table
 
 Each finding of the plan's design review (DR1 to DR14, `design-review.md` of the specification's
-folder) and of its second review (issue 4, cases 1 to 3), with the bench, row or run that shows it
-fixed and its state. "Met" means the row is met at every corner in the sign-off run named in the
+folder) and of its second review (issue 4, cases 1 to 3; issue 15's finding under them), with the
+bench, row or run that shows it fixed and its state. "Met" means the row is met at every corner in the sign-off run named in the
 README's table, on the drawn channel's extraction (lq_channel, issue 7) unless the row says
 otherwise; "pending" rows stand in `signoff/pending` with their figures.
 
@@ -30,8 +30,9 @@ otherwise; "pending" rows stand in `signoff/pending` with their figures.
 | case | what was found in the plan | what the design does | shown by | state |
 |---|---|---|---|---|
 | 1 | A photon during reset gave a second quench but, with QOUT = Q, no second QOUT pulse. | QOUT = Q and not RST and not PD and not blanking (`lq_control`). In this design the reset device (35 ohm) holds a fired anode near 0.1 V, below trip-, so Q falls anyway and the avalanche re-quenches when the reset lets go; either way each quench has its own QOUT edge. | Row `photon_in_reset` (resetphoton bench: quenches minus QOUT pulses = 0, and it fails if no photon fired during RST). | met |
-| 2 | The hold-off ran during the wake, so the wake reset could come early or leave the RC half charged. | lq_control's WAKE holds lq_holdoff's RC restored and its one-shot cleared from PD until the wake reset ends; QEN stays on until the wake reset starts. | Row `wake_holdoff` (wake bench, code 3: the first hold-off after the wake is a full one) and row `wake`. | met |
+| 2 | The hold-off ran during the wake, so the wake reset could come early or leave the RC half charged. | lq_control's WAKE holds lq_holdoff's RC restored and its one-shot cleared from PD until the wake reset ends or an avalanche aborts it; QEN stays on until the wake reset starts. | Row `wake_holdoff` (wake bench, code 3: the first hold-off after the wake is a full one) and row `wake`. | met |
 | 3 | One channel's power-down removed the VREF that a second channel shares. | lq_bias's PD is a separate "all channels down" input; lq_frontend brings it out as PDALL (tie it to PD with one channel, to the AND of the PDs with two). | Row `shared_bias` (two-channel bench: channel 2 awake while channel 1 sleeps, no spurious quench, VREF held). | met |
+| 15 | The first hold-off after a wake was up to 41 % short: VTH's divider started only at the wake's end. | Divider switched by PD alone; WAKE = NOR(WDONE, ABORT). | Row `wake_first_holdoff` (wakehold bench). | met |
 
 ## Review of the first cut (issue 6)
 
