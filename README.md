@@ -37,10 +37,18 @@ ANODE -+-[clamp]->[lq_comparator]- Q ->[lq_control]- QOUT ->
        +-[lq_reset: strong nfet_g5v0d10v5 pulse (RSTS), weak holder (RSTG)]
 ```
 
-Pins of `lq_frontend` (`cells/lq_frontend.spice`): ANODE, IBIAS (10 uA bench current into the pin),
-PD (1 = this channel powered down: anode held at VDDH), PDALL (the bias's power-down, "all channels
-down": tie to PD with one channel), SEL1 SEL0 (hold-off 20/30/40/50 ns for code 0..3), QOUT, VDD
-(1.62-1.98 V), VDDH (3.0-3.6 V), VSS.
+Pins of `lq_frontend` (`cells/lq_frontend.spice`):
+
+- ANODE: the SPAD's anode. The SPAD's excess bias must stay below VDDH, so that the quench rail
+  takes it below zero: every figure here is for an excess bias of VDDH - 50 mV, and an avalanche
+  on an excess bias above VDDH is never quenched.
+- IBIAS: 10 uA bench current into the pin.
+- PD: 1 = this channel powered down, the anode held at VDDH. Hold PD at 1 while VDD and VDDH come
+  up, and release it once both are in range: with PD at 0 through power-up, QOUT gives pulses with
+  no photon until the channel settles.
+- PDALL: the bias's power-down, "all channels down": tie it to PD with one channel.
+- SEL1, SEL0: hold-off 20 / 30 / 40 / 50 ns for code 0..3.
+- QOUT; VDD (1.62-1.98 V), VDDH (3.0-3.6 V), VSS.
 
 ## Results
 
