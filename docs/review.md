@@ -23,7 +23,7 @@ otherwise; "pending" rows stand in `signoff/pending` with their figures.
 | DR11 | trip and hysteresis run on lq_bias + lq_comparator only; benches start from a released power-down. | The time of each `.ci/run`, in the issue's closing note. | measured |
 | DR12 | Both level shifters come up with OUT = 1, OUTB = 0 with VDD absent (fixed MIM caps and a keeper); the driver reads OUTB of both and the reset shifter takes its inputs swapped, so the VDDH domain powers up with the pull-up on and the reset off. | Row `powerup` (both supply orders: armed time before PD release = 0). | met |
 | DR13 | Gate-and-count logic. | Not built yet. | pending (`gate-and-count`) |
-| DR14 | The input pair's n-well on its common source; the clamp's gate is pulled to 0 V and its output held at 0 V in power-down; stack orders and small caps keep every internal node of the logic within the rails; drawn blocks with inputs and outputs apart, the channel's signals between VSS shields (`docs/failures.md`). | Row `stress` (stress bench: largest voltage across two terminals of every 1.8 V device, less VDD, <= 100 mV, over wake, two cycles and power-down). | pending: missed at ss_cold (lq_oneshot's TMX), met at the other corners with thin margins (README) |
+| DR14 | The input pair's n-well on its common source; the clamp's gate is pulled to 0 V and its output held at 0 V in power-down; stack orders and small caps keep every internal node of the logic within the rails; drawn blocks with inputs and outputs apart, the channel's signals between VSS shields (`docs/failures.md`). | Row `stress` (stress bench: largest voltage across two terminals of every 1.8 V device, less VDD, <= 100 mV, over wake, two cycles and power-down). | met: 81.5-98.8 mV over VDD (98.8 at ss_rclow: thin) |
 
 ## Second review (issue 4)
 
@@ -53,4 +53,4 @@ the named corner.
 | R9 | The avalanche ends the reset: a strong 96 um pulse takes the anode down, then a weak 12 um holder, against which an avalanche holds the anode above trip+; the comparator is preset during the pulse (PRE) and decides again at its end, and Q = 1 then drops the reset request at once under the interlock (ABORT). The quench bench sweeps photon B from RST rising to 5 ns after RST falls in 0.15 ns steps, one cycle an offset; `onset_to_quench_ns` is the worst of the long-armed photon and the sweep, falling and re-armed printed apart with their charge. | Row `quench_delay` in the spec run, worst per corner (falling / re-armed, vddh 3.0 V): 3.19 / 2.71 ns at tt, 3.54 / 3.05 at ss_cold, 2.81 / 2.32 at ff_hot, 3.40 / 2.97 at ss_rclow, 3.18 / 2.75 at ff_rchigh (3.6 V is faster at each corner); charge up to 9.13 pC falling, 7.95 pC re-armed; before the repair 9.2 ns falling and 6.9 ns re-armed at ss_cold. Rows `held`, `reset_after_q` and `spurious` met. | met (the 2 ns stretch is not) |
 | R10 | The diode model's latch has positive feedback and settles at 0 or 1; avalanches are counted by the model's current (`benches/spad.spice`). | Row `latch_at_reset` (about 1.7e-18 at every corner) and every bench that counts avalanches in the spec run. | done |
 | R11 | lq_holdoff compares the RC node with 5/8 VDD from a res_high_po divider in a comparator powered while the timer runs; a restore switch across each cap; each code's cap centred on the RC's own spread, the taps' parasitics counted. The holdoff bench also sweeps a photon across the reset and counts the hold-off that follows it. | Row `holdoff`, 40 values: 1.39-6.74 % at tt, 22.4-28.3 at ss_cold, 23.7-27.9 at ff_hot, 16.8-25.1 at ss_rclow, 13.0-25.7 at ff_rchigh (53.7 % at ff_rchigh before the repair); `wake_holdoff`: 2.8-3.4 % at tt, 19.6-20.4 at ss_cold, 22.5-23.1 at ff_hot, 24.3-25.0 at ss_rclow, 24.6-25.3 at ff_rchigh. | met |
-| R12 | The stress bench's worst nodes fixed at their cause (sizes and orders in lq_oneshot and lq_control; one 18 fF cap on the one-shot's qa1 where no order served); on the drawn channel, lq_control's nets re-planned and the channel's signals shielded. | Row `stress` on the drawn channel's extraction. | pending: 113.3 mV at ss_cold (lq_oneshot's TMX), 82.8-99.7 mV elsewhere |
+| R12 | The stress bench's worst nodes fixed at their cause (sizes and orders in lq_oneshot and lq_control; one 18 fF cap on the one-shot's qa1 where no order served); on the drawn channel, lq_control's nets re-planned and the channel's signals shielded. | Row `stress` on the drawn channel's extraction. | met: 81.5 / 95.2 / 93.0 / 98.8 / 93.0 mV at tt / ss_cold / ff_hot / ss_rclow / ff_rchigh |
