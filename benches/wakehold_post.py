@@ -22,7 +22,7 @@ from measure.wave import read_wrdata, need, MeasureError  # noqa: E402
 RELEASE = 21e-9     # PD falls at 20 ns; the wake starts after this
 
 
-def one_pass(d, name, vdd, vddh, nominal, in_tail):
+def one_pass(d, name, vdd, vddh, in_tail):
     w = read_wrdata(os.path.join(d, name))
     t = w["time"]
     anode, iav, rstg, rc, vth, chg = need(w, "v(anode)", "v(xd.iav)", "v(xfe.xch.rstg)",
@@ -56,7 +56,7 @@ def measure():
     post.emit("nominal_ns", nominal * 1e9)
     worst = 0.0
     for tag, name, in_tail in (("after", "pass2.txt", False), ("tail", "pass3.txt", True)):
-        rel, h, start, vr = one_pass(d, name, vdd, vddh, nominal, in_tail)
+        rel, h, start, vr = one_pass(d, name, vdd, vddh, in_tail)
         err = abs(h - nominal) / nominal * 100
         post.emit(f"{tag}_onset_from_reset_end_ns", rel * 1e9)
         post.emit(f"{tag}_holdoff_ns", h * 1e9)

@@ -8,9 +8,9 @@ to the VSS substrate-tap rail), between them a channel of met3 tracks, one net a
 whose spans are apart share one). Left to right: the slow wake logic (the 7 ns bound's timer,
 the bias-settle timer, PDB, HOLD, WRST, the wake reset's end, the WDONE latch, WAKE's NOR), then
 the reset logic (RSTB, REQ, TD, PRE, ABORT, RSTRB), then Y, QOUT and the quench fast path (QENB,
-QEN) in adjacent columns at the right end, where Q, QENB and QEN are labelled; the 1.6 ns timer of the
-wake reset's end right of them, beside its resistor. Left of the rows the bias-settle resistor
-(398 um) folded in sixteen legs and the 7 ns timer's (49 um) in two; the 19 um one stands
+QEN) in adjacent columns at the right end, where Q, QENB and QEN are labelled; the 1.6 ns timer
+of the wake reset's end right of them, beside its resistor. Left of the rows the bias-settle
+resistor (398 um) folded in sixteen legs and the 7 ns timer's (49 um) in two; the 19 um one stands
 upright right of the rows. The MIM caps stand by their columns above the pfets and under the
 nfets, each top plate down in met4 to its track. A net that both rows reach on the abort's path
 (TD, TDB, PREB, ABORTB, RSTRB, YB) and the fast path (QENB), and a few weakly held outputs
@@ -271,8 +271,9 @@ GATE_LEFT = {"XMTAP": 1000}
 PORTS = {"Q": "Q", "RST": "RST", "PD": "PD", "PUOFF": "PUOFF", "RLOW": "RLOW", "QEN": "QEN",
          "QENB": "QENBN", "RSTR": "RSTR", "RSTRB": "RSTRBN", "QOUT": "QOUT", "WAKE": "WAKE",
          "ABORT": "ABORT", "PRE": "PRE"}
-# labels kept at the x they had before the tracks were split (the channel's top is routed to
-# them), each on its own track; the others at their track's right end
+# labels at the x the channel's top is routed to (the x they had before the tracks were split,
+# 1.58 um further right for those right of WAKE's NOR), each on its own track; the others at their
+# track's right end
 PORT_X = {"Q": 114280, "RST": 46235, "PD": 39185, "PUOFF": 66790, "RLOW": 55300, "QENB": 109205,
           "WAKE": 41355, "ABORT": 76155, "VSS": 61455, "VDD": 61030}
 # XRS (398 um) in sixteen legs and XRTW (49 um) in two, 1.2 um apart, so that neither stands
